@@ -1,0 +1,26 @@
+dac pulse current
+
+* supply and enable
+Vsupply vdd 0 {vdd}
+Venable enable_source 0 pulse(0 {vdd} 10u 20n 20n 488u 976.5625u)
+Venable_n enable_n_source 0 pulse({vdd} 0 10u 20n 20n 488u 976.5625u)
+Renable enable_source en 1k
+Renable_n enable_n_source en_n 1k
+
+* electrode
+Vout out 0 1.0
+
+Xdac vdd 0 en en_n out dac_core
+
+.control
+save i(vout)
+tran 50n 500u 0 200n
+
+* mean from 100 us after enable to the end of the pulse
+let iout = -1
+meas tran iout avg i(vout) from=110u to=498u
+let current_ua = iout*1e6
+print current_ua
+.endc
+
+.end

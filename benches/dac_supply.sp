@@ -1,0 +1,46 @@
+dac pulse charge across supply
+
+* three supplies, each instance enabled at its own logic level
+Vsupply_low vdd_low 0 3.0
+Vsupply_mid vdd_mid 0 3.3
+Vsupply_high vdd_high 0 3.6
+Venable_low enable_low_source 0 pulse(0 3.0 10u 20n 20n 488u 976.5625u)
+Venable_mid enable_mid_source 0 pulse(0 3.3 10u 20n 20n 488u 976.5625u)
+Venable_high enable_high_source 0 pulse(0 3.6 10u 20n 20n 488u 976.5625u)
+Venable_n_low enable_n_low_source 0 pulse(3.0 0 10u 20n 20n 488u 976.5625u)
+Venable_n_mid enable_n_mid_source 0 pulse(3.3 0 10u 20n 20n 488u 976.5625u)
+Venable_n_high enable_n_high_source 0 pulse(3.6 0 10u 20n 20n 488u 976.5625u)
+Renable_low enable_low_source en_low 1k
+Renable_mid enable_mid_source en_mid 1k
+Renable_high enable_high_source en_high 1k
+Renable_n_low enable_n_low_source en_n_low 1k
+Renable_n_mid enable_n_mid_source en_n_mid 1k
+Renable_n_high enable_n_high_source en_n_high 1k
+
+* electrodes
+Vout_low out_low 0 1.0
+Vout_mid out_mid 0 1.0
+Vout_high out_high 0 1.0
+
+Xdac_low vdd_low 0 en_low en_n_low out_low dac_core
+Xdac_mid vdd_mid 0 en_mid en_n_mid out_mid dac_core
+Xdac_high vdd_high 0 en_high en_n_high out_high dac_core
+
+.control
+save i(vout_low) i(vout_mid) i(vout_high)
+tran 50n 520u 0 200n
+
+* pulse charge with its turn-off tail
+let charge_low = -1
+let charge_mid = 0
+let charge_high = 1
+meas tran charge_low integ i(vout_low) from=10u to=520u
+meas tran charge_mid integ i(vout_mid) from=10u to=520u
+meas tran charge_high integ i(vout_high) from=10u to=520u
+let charge_max = max(charge_low, max(charge_mid, charge_high))
+let charge_min = min(charge_low, min(charge_mid, charge_high))
+let charge_shift_pct = 100*(charge_max - charge_min)/((charge_low + charge_mid + charge_high)/3)
+print charge_shift_pct
+.endc
+
+.end

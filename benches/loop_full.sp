@@ -1,0 +1,66 @@
+Whole loop supply current at 0.9 of full scale
+.include circuits/feedback_dac.spice
+.csparam vsup={vdd}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd_logic}
+
+* clock
+* It starts low because ngspice finds no operating point with clk high and the electrode set.
+Vclk clk_source 0 pulse(0 {vdd} 100u 100n 100n 488.18u 976.5625u)
+Rclk clk_source clk 1k
+
+* power-on reset, released after the first rising edge and before the first decision
+Vreset reset_source 0 pwl(0 0 300u 0 300.1u {vdd})
+Rreset reset_source reset_n 1k
+
+* reference buffer output
+Vref vref_source 0 1.0
+Rref vref_source vref 10k
+Cref vref 0 100p
+
+* sensor and solution, Iin set once the pulse charge is known
+Vsolution solution 0 1.0
+Rct electrode solution 500k
+Cdl electrode solution 0.32u
+Iin electrode solution 0.9u
+
+Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic feedback_dac
+
+Vcapture_reset capture_reset_source 0 pwl(0 0 300u 0 300.1u {vdd_logic})
+Rcapture_reset capture_reset_source capture_reset 1k
+Xcapture captured captured_n clk_logic bit_logic capture_reset vdd_logic 0 sg13g2_dfrbp_1
+
+* second DAC on its own supply, one half-period pulse for the corner's pulse charge
+Vdd_probe vdd_probe 0 {vdd}
+Venable enable_source 0 pulse(0 {vdd} 100u 20n 20n 488.28u 2)
+Venable_n enable_n_source 0 pulse({vdd} 0 100u 20n 20n 488.28u 2)
+Renable enable_source enable 1k
+Renable_n enable_n_source enable_n 1k
+Xprobe vdd_probe 0 enable enable_n probe_out dac_core
+Vprobe_out probe_out 0 1.0
+
+.ic v(electrode)=1.0
+
+* Tight truncation control: with the default trtol the solver stalls at the clock source's corners.
+.option trtol=1
+
+.control
+save i(vprobe_out)
+tran 1u 700u
+let probe_charge = -1
+meas tran probe_charge integ i(vprobe_out) from=90u to=700u
+let full_scale = probe_charge*1024
+let iin_set = 0.9*full_scale
+print full_scale iin_set
+alter iin dc = iin_set
+
+save i(vdd) v(clk)
+tran 1u 47.9m 0 5u
+let idd_avg = 1
+meas tran idd_avg avg i(vdd) from=15.625m to=46.875m
+let idd_ua = -idd_avg*1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,52 @@
+Comparator and retimer, decision held through the clk-high reset
+
+* supplies
+Vdd vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd_logic}
+
+* clock starts high so that the first edge is a decision
+Vclk clk_source 0 pulse({vdd} 0 100u 100n 100n 488.18u 976.5625u)
+Rclk clk_source clk 1k
+
+* power-on reset, released before the first decision
+Vreset reset_source 0 pwl(0 0 50u 0 50.1u {vdd})
+Rreset reset_source reset_n 1k
+
+* reference buffer output
+Vref vref_source 0 1.0
+Rref vref_source vref 10k
+Cref vref 0 100p
+
+* electrode 5 mV above and below the reference, three clock periods a cycle, moving mid-phase
+Vsolution solution 0 pulse(0.995 1.005 344u 1u 1u 1463.84u 2929.6875u)
+Rct solution electrode 500k
+Cdl solution electrode 0.32u
+
+* blocks in their loop order, the DAC into a held electrode
+Xcomparator vdd 0 clk electrode vref d d_n comparator
+Xretimer vdd 0 clk reset_n d q en en_n retimer
+Xdac vdd 0 en en_n dac_out dac_core
+Vdac_out dac_out 0 1.0
+Xshifter vdd_logic 0 q clk bit_logic clk_logic level_down
+Vcapture_reset capture_reset_source 0 pwl(0 0 50u 0 50.1u {vdd_logic})
+Rcapture_reset capture_reset_source capture_reset 1k
+Xcapture captured captured_n clk_logic bit_logic capture_reset vdd_logic 0 sg13g2_dfrbp_1
+
+* estimated wire loads between blocks
+Cw_d d 0 5f
+Cw_dn d_n 0 5f
+Cw_q q 0 8f
+Cw_en en 0 10f
+Cw_enn en_n 0 10f
+
+* Tight truncation control: with the default trtol the solver stalls at the clock source's corners.
+.option trtol=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(d) v(q) v(solution)
+tran 1u 20m 0 5u
+wrdata quantizer.txt clk d q solution
+.endc
+.end
