@@ -10,6 +10,7 @@ Vlogic vdd_logic 0 {vdd_logic}
 * It starts low because ngspice finds no operating point with clk high and the electrode set.
 Vclk clk_source 0 pulse(0 {vdd} 100u 100n 100n 488.18u 976.5625u)
 Rclk clk_source clk 1k
+Cclk_line clk 0 200f
 
 * power-on reset, released after the first rising edge and before the first decision
 Vreset reset_source 0 pwl(0 0 300u 0 300.1u {vdd})
@@ -28,8 +29,8 @@ Iin electrode solution 0.9u
 
 Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic feedback_dac
 
-Vcapture_reset capture_reset_source 0 pwl(0 0 300u 0 300.1u {vdd_logic})
-Rcapture_reset capture_reset_source capture_reset 1k
+* The capture flip-flop is held out of reset from the start: a reset edge on it made ngspice stall.
+Rcapture_reset vdd_logic capture_reset 1k
 Xcapture captured captured_n clk_logic bit_logic capture_reset vdd_logic 0 sg13g2_dfrbp_1
 
 * second DAC on its own supply, one half-period pulse for the corner's pulse charge

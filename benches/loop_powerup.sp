@@ -13,6 +13,7 @@ Vclk clk_source 0 pwl(0 0 100u {vdd} 2m {vdd} 2.0001m 0
 + 4.44141m 0 4.44151m {vdd} 4.92969m {vdd} 4.92979m 0
 + 5.41797m 0 5.41807m {vdd} 5.90625m {vdd} 5.90635m 0)
 Rclk clk_source clk 1k
+Cclk_line clk 0 200f
 
 * power-on reset releases while the clock is still parked
 Vreset reset_source 0 pwl(0 0 500u 0 500.1u {vdd})

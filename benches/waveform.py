@@ -156,3 +156,46 @@ def staircase_offset(columns, supply, reference, first_read, period, steps):
         raise WaveformError("no decision change inside the staircase")
     last_high = max(index for index, decision in enumerate(decisions) if decision)
     return 1e3 * (levels[last_high] + levels[last_high + 1]) / 2
+
+
+def average(time, values, start, stop):
+    """Time average of values from start to stop, trapezoidal."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"average window {start} to {stop} outside the record")
+    points = [(start, sample(time, values, start))]
+    points += [(moment, value) for moment, value in zip(time, values) if start < moment < stop]
+    points.append((stop, sample(time, values, stop)))
+    area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settle_figures(columns, supply, pulse=2, band=0.01, final_window=100e-6):
+    """Settling time and overshoot of the output current over one enable pulse.
+
+    The search runs from en rising through half the supply to the start of its fall, where it
+    drops through 90% of the supply, so that the turn-off glitch of the falling edge is not
+    taken as settling. Final is the mean over the last final_window of that span, and the
+    settling time is the last exit from the band around it.
+    """
+    for name in ("time", "en", "current"):
+        if name not in columns:
+            raise WaveformError(f"column {name} missing")
+    time, current = columns["time"], columns["current"]
+    rises = crossings(time, columns["en"], supply / 2, True)
+    falls = crossings(time, columns["en"], 0.9 * supply, False)
+    if len(rises) < pulse:
+        raise WaveformError(f"{len(rises)} enable pulses, need {pulse}")
+    start = rises[pulse - 1]
+    ends = [fall for fall in falls if fall > start]
+    if not ends:
+        raise WaveformError("the judged pulse does not end in the record")
+    stop = ends[0]
+
+    final = average(time, current, stop - final_window, stop)
+    if final <= 0:
+        raise WaveformError(f"final current {final} is not positive")
+    window = [(moment, value) for moment, value in zip(time, current) if start <= moment <= stop]
+    outside = [moment for moment, value in window if abs(value - final) > band * final]
+    settle = (max(outside) - start) if outside else 0.0
+    peak = max(value for _, value in window)
+    return {"settle_us": 1e6 * settle, "overshoot_pct": max(0.0, 100 * (peak - final) / final)}

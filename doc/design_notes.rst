@@ -50,6 +50,27 @@ A failed measure voids a run
    A ``meas ... cross=last`` that found nothing stopped the whole run. Settling is now found
    with vector arithmetic, as the last sample outside the 1% band on a 100 ns step.
 
+Comparator
+----------
+
+Offset sigma of 8 mV in the first cut
+   A strong tail put the input pair in strong inversion, so it gave little gain before the
+   latch took over, and 21 of 30 samples fell outside a 15 mV staircase. The tail is now
+   starved by a 0.5 um by 10 um limiter and the latch PMOS have their bulks on their sources,
+   which reached 4.4 mV.
+
+Reset-switch mismatch
+   Mismatch run on one device group at a time showed the two drain reset switches giving about
+   2.7 mV of offset sigma. Over a 50 ns clk edge their threshold mismatch set which side started
+   to integrate first. Two inverters now sharpen clk inside the block, which brought that part
+   to 0.18 mV and the total to 1.8 mV.
+
+Solver stalls at clock edges
+   With second-order gear, about one offset run in six stopped with 'timestep too small' at a
+   clock edge. trtol, abstol, chgtol, rshunt, trap, KLU, more clk capacitance and resized
+   devices did not cure it. The offset bench uses first-order gear (``maxord=1``), which ran
+   96 stress runs, the 30 samples and every corner without a failure.
+
 Retimer and down-shifter
 ------------------------
 
@@ -73,13 +94,31 @@ Enable gate margin
 Whole loop
 ----------
 
+No operating point with clk high
+   With the clock source starting high and the electrode set to 1.0 V by ``.ic``, the
+   operating point of the whole loop came out as NaN and the run stopped at its first time
+   point. Replacing the kit's capture flip-flop by its load capacitance cured it, so the NaN
+   comes from the flip-flop's operating point. The loop benches now start the clock low and
+   release reset_n after the first rising edge, before the first decision, so en still stays
+   low until a real decision.
+
 Solver stalls in the loop benches
-   The whole loop at tt stopped with 'timestep too small' at a clock edge at 59.67 ms with a
-   maximum step of 10 us, and at 1.08 ms with ``reltol=1e-3``. ngspice's smallest step scales
-   with the maximum step, so a larger maximum step leaves less room at the hard edges. The
-   loop benches run with ``trtol=1`` and a maximum step of 5 us, which passed that point.
+   The loop stopped with 'timestep too small' at clock edges, at times that moved with every
+   change of options or netlist order (1.08 ms with ``reltol=1e-3``, 4.0 ms, 59.7 ms and
+   125 ms at other settings). Neither a smooth tanh clock, which has no source corners, nor
+   first-order gear with a tight trtol (19 minutes a corner) was a usable cure. A 1 TOhm shunt
+   from every node to ground (``gshunt=1e-12``), which carries about 1 pA against the 0.3 uA
+   input current, moved the failure from 4.0 ms to 7.9 ms but did not remove it, and a 2 us
+   maximum step failed at the same point. What let the tt loop run through was a 200 fF clock
+   line on clk behind the bench's 1 kOhm source, which stands for the clock wire to the three
+   blocks and the driver's own output. The whole-loop benches now carry it, keep ``trtol=1``, a
+   5 us maximum step and ``gshunt=1e-12``, and hold the capture flip-flop out of reset from the
+   start, since a reset edge on it made the stall more frequent. The stall is a numerical one
+   and has no circuit cause found yet, so a new stall in these benches is most likely the same
+   fault.
 
 Run time
    About 500 time points are spent on each clock edge and, with a 1 us maximum step, one a
    microsecond between edges. The loop at tt took 11 minutes for 146 cycles. A 5 us maximum
-   step keeps the edges resolved and cuts the run to about 8 minutes.
+   step keeps the edges resolved and cuts the run to about 8 minutes. ngspice's smallest step
+   scales with the maximum step, so a larger maximum step made the stalls more frequent.

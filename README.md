@@ -66,7 +66,14 @@ domain for a sinc2 decimator, which is not built yet.
 | level_down | circuits/level_down.spice | hv inverters on vdd_logic for the bit and the inverted clock |
 | top level | circuits/feedback_dac.spice | connects the four blocks, included by the whole-loop benches |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic with estimated wire loads (no block is drawn yet),
+from `signoff run signoff/feedback_dac.toml` on 2026-12-22. Nothing here is extracted.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+RESULT_ROWS
 
 ## Running it
 
