@@ -7,7 +7,6 @@ Vlogic vdd_logic 0 {vdd_logic}
 * clock starts high so that the first edge is a decision
 Vclk clk_source 0 pulse({vdd} 0 100u 100n 100n 488.18u 976.5625u)
 Rclk clk_source clk 1k
-Cclk_line clk 0 200f
 
 * power-on reset, released before the first decision
 Vreset reset_source 0 pwl(0 0 50u 0 50.1u {vdd})
