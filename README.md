@@ -73,7 +73,24 @@ from `signoff run signoff/feedback_dac.toml` on 2026-12-22. Nothing here is extr
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-RESULT_ROWS
+| Pulse current (dac_pulse.current_ua) | 1.4 to 2.6 uA | 1.90 | 1.58 | 2.40 |
+| Pulse charge shift, 3.0 V to 3.6 V (dac_supply.charge_shift_pct) | < 1% | 0.082 | 0.126 | 0.056 |
+| Pulse charge shift, 100 mV 1 MHz ripple (dac_ripple.charge_shift_pct) | < 1% | 0.0029 | 0.0046 | 0.0054 |
+| Settling to 1% after enable (dac_enable.settle_us) | <= 20 us | 5.42 | 6.47 | 4.80 |
+| Enable overshoot (dac_enable.overshoot_pct) | <= 10% | 0.0 | 0.0 | 0.0 |
+| Current error after a supply ramp (dac_powerup.current_error_pct) | <= 1% | 0.0 | 0.0 | 0.0 |
+| Comparator offset sigma, 30 samples (comparator_offset.offset_mv) | < 5 mV | 1.82 |  |  |
+| Bitstream density at 0.3 uA (loop.density) | 0.255 to 0.345 at tt | 0.320 | 0.383 | 0.258 |
+| Electrode error over 128 cycles (loop.electrode_error_mv) | <= 10 mV | 2.30 | 1.72 | 3.12 |
+| Down-shifter capture errors (loop.shifter_errors) | 0 | 0 | 0 | 0 |
+| Supply current at 0.9 of full scale (loop_full.idd_ua) | < 6 uA at tt | 1.78 |  |  |
+| Decision moves during the clk-high reset (quantizer_hold.hold_errors) | 0 | 0 | 0 | 0 |
+| Highest en before the first decision (loop_powerup.early_enable_v) | <= 0.3 V | 0.082 | 0.097 | 0.061 |
+
+The density row is held at tt only. At the other corners the density follows the corner's own
+pulse charge, as it must, and is printed for reference. The SNDR, dead-zone, idle-tone and
+agreement rows need the Python model, and the decimator rows need the decimator, so they are
+open in signoff/pending, as are the layout of the DAC core and its extracted figures.
 
 ## Running it
 
