@@ -1,4 +1,4 @@
-"""Waveform reading and loop figures"""
+"""Waveform reading and bench figures"""
 
 import math
 import re
