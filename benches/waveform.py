@@ -38,6 +38,13 @@ def read_wrdata(path):
     return columns
 
 
+def require(columns, names):
+    """Fail unless every named column is in the record."""
+    for name in names:
+        if name not in columns:
+            raise WaveformError(f"column {name} missing")
+
+
 def crossings(time, values, level, rising):
     """Times where values cross level upwards (rising) or downwards."""
     found = []
@@ -72,9 +79,7 @@ def loop_figures(columns, supply, logic_supply, start, cycles, guard=1e-6):
     bit_logic at the following rising clk_logic edge (clk falling), and its output is read
     just before the next rising clk edge.
     """
-    for name in ("time", "clk", "q", "captured", "electrode", "solution"):
-        if name not in columns:
-            raise WaveformError(f"column {name} missing")
+    require(columns, ("time", "clk", "q", "captured", "electrode", "solution"))
     time = columns["time"]
     clk = columns["clk"]
 
@@ -111,9 +116,7 @@ def quantizer_figures(columns, supply, reference, start, guard=1e-6, margin=20e-
     sit in d from margin before that edge until the next falling edge, q must take it, and it
     must be one when the solution stood below the reference at the decision.
     """
-    for name in ("time", "clk", "d", "q", "solution"):
-        if name not in columns:
-            raise WaveformError(f"column {name} missing")
+    require(columns, ("time", "clk", "d", "q", "solution"))
     time = columns["time"]
     clk = columns["clk"]
 
@@ -144,9 +147,7 @@ def staircase_offset(columns, supply, reference, first_read, period, steps):
     The decision held in d is read once a step. The offset is the midpoint between the last
     step that still gave a one (input below the threshold) and the step after it.
     """
-    for name in ("time", "d", "solution"):
-        if name not in columns:
-            raise WaveformError(f"column {name} missing")
+    require(columns, ("time", "d", "solution"))
     time = columns["time"]
     reads = [first_read + index * period for index in range(steps)]
     decisions = [sample(time, columns["d"], moment) > supply / 2 for moment in reads]
@@ -177,9 +178,7 @@ def settle_figures(columns, supply, pulse=2, band=0.01, final_window=100e-6):
     taken as settling. Final is the mean over the last final_window of that span, and the
     settling time is the last exit from the band around it.
     """
-    for name in ("time", "en", "current"):
-        if name not in columns:
-            raise WaveformError(f"column {name} missing")
+    require(columns, ("time", "en", "current"))
     time, current = columns["time"], columns["current"]
     rises = crossings(time, columns["en"], supply / 2, True)
     falls = crossings(time, columns["en"], 0.9 * supply, False)

@@ -47,8 +47,29 @@ Benches
 -------
 
 A failed measure voids a run
-   A ``meas ... cross=last`` that found nothing stopped the whole run. Settling is now found
-   with vector arithmetic, as the last sample outside the 1% band on a 100 ns step.
+   A ``meas ... cross=last`` that found nothing stopped the whole run. The enable bench now
+   writes its record and the settling time is found by benches/waveform.py.
+
+Turn-off glitch taken as settling
+   With the search window ending where en falls through half the supply, the settling time
+   read 488 us and the overshoot 42% to 58%. The output current spikes to about 2.9 uA while en
+   is still falling, before it crosses half the supply. The window now ends where en drops
+   through 90% of the supply, which gives 5.4 us at tt and no overshoot.
+
+Decision ahead of the clock midpoint
+   The comparator's clock inverters switch before clk reaches half the supply on its 100 ns
+   falling edge, so at slow_cold d moved 50 ns before the measured edge and the hold check
+   counted one false error. The hold window now ends 1 us before the falling edge.
+
+Sign of the probe charge
+   The supply-current bench first took the probe DAC's charge with the wrong sign, which would
+   have set a negative input current. It was caught before the first run, and the current into
+   the held output is now taken as positive, as in the pulse bench.
+
+Time stamps in the records
+   wrdata prints nine significant digits, so neighbouring time points late in a 140 ms run can
+   share a time stamp. The record reader accepted only strictly rising time and refused the
+   loop record. Equal stamps are now allowed and only time running backwards is refused.
 
 Comparator
 ----------
