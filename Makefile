@@ -21,6 +21,10 @@ layout: build/gds/dac_core.gds
 build/gds/dac_core.gds: layout/dac_core.py
 	$(LAYOUT_PYTHON) layout/dac_core.py $@
 
+# picture of the drawn core for the docs
+doc/dac_core_layout.png: build/gds/dac_core.gds layout/plot_layout.py
+	$(LAYOUT_PYTHON) layout/plot_layout.py $< $@
+
 # unit tests, then every configuration, then what is still open
 test: unit layout
 	@status=0; \
@@ -36,3 +40,13 @@ test: unit layout
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := dac_pulse dac_supply dac_enable quantizer_hold retimer_bench level_down_bench
+CROSSING_CORNERS := ss_cold_low_r,ff_hot_low_vdd,ff_hot_high_r
+
+.PHONY: crossings
+crossings: layout
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 --out build/crossings
+	cat build/crossings/spec/table.md

@@ -13,7 +13,11 @@ XM2E wide_drain pair_gate wide_source vss sg13_hv_nmos w=48u l=2u ng=4 ; 8x side
 XM2F wide_drain pair_gate wide_source vss sg13_hv_nmos w=48u l=2u ng=4 ; 8x side, one of eight unit copies
 XM2G wide_drain pair_gate wide_source vss sg13_hv_nmos w=48u l=2u ng=4 ; 8x side, one of eight unit copies
 XM2H wide_drain pair_gate wide_source vss sg13_hv_nmos w=48u l=2u ng=4 ; 8x side, one of eight unit copies
-XR1 wide_source vss vss rppd w=0.5u l=23.2u b=4 ; five 23.2 um runs, about 236 squares, Ut ln 8 over R sets about 0.95 uA
+XR1A wide_source run_1 vss rppd w=0.5u l=23.2u b=0 ; first of five straight 23.2 um runs, about 232 squares in all, Ut ln 8 over R sets about 0.95 uA
+XR1B run_1 run_2 vss rppd w=0.5u l=23.2u b=0 ; second run, equal to the first so the runs match
+XR1C run_2 run_3 vss rppd w=0.5u l=23.2u b=0 ; third run, equal to the first
+XR1D run_3 run_4 vss rppd w=0.5u l=23.2u b=0 ; fourth run, equal to the first
+XR1E run_4 vss vss rppd w=0.5u l=23.2u b=0 ; fifth run, equal to the first
 
 * nmos cascodes
 XM3 ncas ncas pair_gate vss sg13_hv_nmos w=10u l=2u ng=1 ; stacked diode, its Vgs biases both cascodes
@@ -48,17 +52,4 @@ XM18 pcas en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 ; minimum size, turns the 
 XM19 pair_gate en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, empties the pair gate
 XM20 ncas en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum size, turns the nmos cascodes off
 
-* estimated wire load
-Cw1 pair_gate vss 10f ; est. wire load, spans the pair
-Cw2 wide_source vss 5f ; est. wire load
-Cw3 wide_drain vss 5f ; est. wire load
-Cw4 ncas vss 5f ; est. wire load
-Cw5 pbias vss 10f ; est. wire load, spans the mirror
-Cw6 pcas vss 5f ; est. wire load
-Cw7 mirror_a vss 2f ; est. wire load
-Cw8 mirror_b vss 2f ; est. wire load
-Cw9 mirror_out vss 2f ; est. wire load
-Cw10 arm vss 3f ; est. wire load
-Cw11 feed vss 2f ; est. wire load
-Cw12 out vss 5f ; est. wire load
 .ends

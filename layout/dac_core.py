@@ -1,0 +1,450 @@
+# DAC core layout
+
+import os
+import sys
+
+import klayout.db as db
+
+# Hand the kit's PCell code, which imports pya, the standalone module instead.
+sys.modules["pya"] = db
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METAL = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+WIDTH = 0.4
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("dac_core")
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYER[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def hwire(metal, x1, x2, y, width=WIDTH):
+    rect(METAL[metal], min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(metal, x, y1, y2, width=WIDTH):
+    rect(METAL[metal], x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def via(level, x, y):
+    """One cut from metal level to level + 1, with its landing pads."""
+    if level == 5:
+        square("TopVia1", x, y, 0.42)
+        square("Metal5", x, y, 0.62)
+        square("TopMetal1", x, y, 1.64)
+        return
+    square(f"Via{level}", x, y, 0.19)
+    square(METAL[level], x, y, 0.32 if level == 1 else 0.4)
+    square(METAL[level + 1], x, y, 0.4)
+
+
+def stack(x, y, low, high):
+    for level in range(low, high):
+        via(level, x, y)
+
+
+def label(metal, text, x, y):
+    number = LAYER[METAL[metal]][0]
+    top.shapes(layout.layer(number, 25)).insert(db.DText(text, x, y))
+
+
+def place(name, x, y, rotation=0, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+    return cell
+
+
+class Mos:
+    """A kit transistor, with its contact strips and gates located in its own frame."""
+
+    def __init__(self, kind, x, y, w, l, ng=1, rotation=0):
+        place(kind, x, y, rotation, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        self.trans = db.DCplxTrans(1, rotation, False, x, y)
+        self.w, self.l, self.ng = w / ng, l, ng
+        self.pitch = l + 0.38
+
+    def at(self, x, y):
+        point = self.trans * db.DPoint(x, y)
+        return point.x, point.y
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = self.trans * db.DBox(x1, y1, x2, y2)
+        rect(layer, box.left, box.bottom, box.right, box.top)
+
+    def strip(self, index):
+        return 0.15 + index * self.pitch
+
+    def gate(self, index):
+        return 0.34 + index * self.pitch + self.l / 2
+
+    def gate_pad(self):
+        """Poly bar across every gate end beyond the channel, with contacts and a Metal1 bar."""
+        left, right = 0.34, 0.34 + (self.ng - 1) * self.pitch + self.l
+        self.rect("GatPoly", left, self.w + 0.18, right, self.w + 0.70)
+        self.rect("Metal1", left, self.w + 0.30, right, self.w + 0.62)
+        for index in range(self.ng):
+            count = int((self.l - 0.30) / 0.36 + 1e-9) + 1
+            start = self.gate(index) - (count - 1) * 0.18
+            for n in range(count):
+                x, y = self.at(start + n * 0.36, self.w + 0.44)
+                square("Cont", x, y, 0.16)
+
+    def gate_point(self, index=0):
+        return self.at(self.gate(index), self.w + 0.46)
+
+    def strip_point(self, index, y=None):
+        return self.at(self.strip(index), self.w / 2 if y is None else y)
+
+
+# Floorplan
+# The pair and its guard ring take the left half. The PMOS devices share one NWell at the top right,
+# and the NMOS cascodes, bias devices and resistor sit below them. Nets cross between the right-hand
+# blocks on Metal4 tracks in the channel, reached by Metal3 drops.
+
+TRACK = {
+    "wide_source": 39, "wide_drain": 40, "pair_gate": 41, "ncas": 42, "arm": 43, "feed": 44,
+    "en_n": 45, "pbias": 46, "pcas": 47, "en": 48, "out": 49,
+}
+
+
+taps = {net: [] for net in TRACK}
+drops = []
+
+
+def drop(net, x, y):
+    """Metal3 from a pin at (x, y) to the net's track."""
+    low, high = sorted((y, TRACK[net]))
+    for other, ox, olow, ohigh in drops:
+        if other != net and abs(ox - x) < WIDTH + 0.25 and low < ohigh + 0.65 and olow < high + 0.65:
+            raise SystemExit(f"drop of {net} at x = {x:g} runs into the drop of {other} at x = {ox:g}")
+    drops.append((net, x, low, high))
+    vwire(3, x, y, TRACK[net])
+    via(3, x, TRACK[net])
+    taps[net].append(x)
+
+
+# NMOS pair, XM1 in the centre of eight XM2 copies, one ring of dummies
+PAIR = [
+    "ddddd",
+    "dABCd",
+    "dH1Dd",
+    "dGFEd",
+    "ddddd",
+]
+PAIR_X, PAIR_Y, PAIR_DX, PAIR_DY = 2.5, 4.0, 12.5, 15.5
+SOURCE_BUS, DRAIN_BUS = -1.0, -1.8
+TRUNK = {"pair_gate": 1.5, "wide_drain": 4.0, "wide_source": 6.5}
+
+
+def tap_x(column):
+    """Centre of the substrate strip left of a pair column."""
+    return PAIR_X + column * PAIR_DX - 1.34
+
+
+rows = len(PAIR)
+for row, line in enumerate(reversed(PAIR)):
+    for column, name in enumerate(line):
+        x, y = PAIR_X + column * PAIR_DX, PAIR_Y + row * PAIR_DY
+        device = Mos("nmosHV", x, y, 48, 2, 4)
+        device.gate_pad()
+        for finger in range(4):
+            via(1, *device.gate_point(finger))
+        for index in range(5):
+            bus = SOURCE_BUS if index % 2 == 0 else DRAIN_BUS
+            sx, _ = device.strip_point(index)
+            rect("Metal1", sx - 0.08, y + bus, sx + 0.08, y + 0.1)
+            via(1, sx, y + bus)
+        gate_y = y + device.w + 0.46
+        if name == "d":
+            for bar in (gate_y, y + SOURCE_BUS, y + DRAIN_BUS):
+                hwire(2, tap_x(column), tap_x(column + 1), bar)
+                via(1, tap_x(column), bar)
+                via(1, tap_x(column + 1), bar)
+            continue
+        hwire(2, x + 0.34, x + 9.48, gate_y)
+        hwire(2, x - 0.05, x + 9.87, y + SOURCE_BUS)
+        hwire(2, x - 0.05, x + 9.87, y + DRAIN_BUS)
+        via(2, x + TRUNK["pair_gate"], gate_y)
+        if name == "1":
+            via(2, x + TRUNK["pair_gate"], y + DRAIN_BUS)
+            hwire(2, tap_x(column), x, y + SOURCE_BUS)
+            via(1, tap_x(column), y + SOURCE_BUS)
+        else:
+            via(2, x + TRUNK["wide_drain"], y + DRAIN_BUS)
+            via(2, x + TRUNK["wide_source"], y + SOURCE_BUS)
+
+# draw guard ring and column strips
+ring_bottom, ring_top = PAIR_Y - 3.6, PAIR_Y + (rows - 1) * PAIR_DY + 15.4
+ring_left, ring_right = tap_x(0) - 0.5, tap_x(rows) + 0.5
+place("ptap1", ring_left, ring_bottom, w=f"{ring_right - ring_left:g}u", l="1u")
+place("ptap1", ring_left, ring_top, w=f"{ring_right - ring_left:g}u", l="1u")
+rect("Metal1", ring_left, ring_bottom + 0.1, ring_right, ring_bottom + 0.9)
+rect("Metal1", ring_left, ring_top + 0.1, ring_right, ring_top + 0.9)
+for column in range(rows + 1):
+    place("ptap1", tap_x(column) - 0.5, ring_bottom + 1, w="1u", l=f"{ring_top - ring_bottom - 1:g}u")
+    rect("Metal1", tap_x(column) - 0.42, ring_bottom + 0.1, tap_x(column) + 0.42, ring_top + 0.9)
+
+# run pair trunks up to the tracks
+for column in (1, 2, 3):
+    x = PAIR_X + column * PAIR_DX
+    for net, offset in TRUNK.items():
+        vwire(3, x + offset, PAIR_Y + PAIR_DY + DRAIN_BUS, PAIR_Y + 3 * PAIR_DY + 12.46)
+        via(3, x + offset, TRACK[net])
+        taps[net].append(x + offset)
+
+
+# NMOS cascodes and bias devices
+XM3 = Mos("nmosHV", 69, 24, 10, 2)
+XM4 = Mos("nmosHV", 73, 24, 10, 2)
+XM9 = Mos("nmosHV", 77, 22, 12, 2)
+XM14 = Mos("nmosHV", 81, 22, 12, 2)
+for device in (XM3, XM4, XM9, XM14):
+    device.gate_pad()
+# Cover each device group with one thick-oxide shape. The PCells' own shapes of neighbouring
+# devices would otherwise sit closer than the thick-oxide spacing rule allows.
+rect("ThickGateOx", 68.73, 21.48, 83.95, 34.52)
+place("ptap1", 68.5, 19.6, w="16.5u", l="1u")
+
+# start-up feed and off switches
+XM15 = Mos("nmosHV", 86, 33.5, 0.5, 10)
+XM19 = Mos("nmosHV", 98.5, 33.5, 0.5, 0.45)
+XM20 = Mos("nmosHV", 100.5, 33.5, 0.5, 0.45)
+for device in (XM15, XM19, XM20):
+    device.gate_pad()
+rect("ThickGateOx", 98.23, 32.98, 101.9, 34.52)
+place("ptap1", 86, 31.6, w="16u", l="1u")
+
+# resistor runs, a dummy run at each edge
+RUNS_X, RUNS_Y, RUN_DX, RUN_L = 106.0, 10.5, 1.4, 23.2
+for run in range(7):
+    place("rppd", RUNS_X + run * RUN_DX, RUNS_Y, w="0.5u", l=f"{RUN_L:g}u", b="0")
+place("ptap1", RUNS_X - 1.7, RUNS_Y - 0.5, w="1u", l="24.2u")
+place("ptap1", RUNS_X + 6 * RUN_DX + 1.2, RUNS_Y - 0.5, w="1u", l="24.2u")
+
+
+def run_end(run, end):
+    """Centre of a resistor run's contact pad: end 0 at the bottom, 1 at the top."""
+    return RUNS_X + run * RUN_DX + 0.25, RUNS_Y - 0.28 if end == 0 else RUNS_Y + RUN_L + 0.28
+
+
+# PMOS block in one NWell
+MIRROR_X, MIRROR_TOP, MIRROR_DX = 70.0, 90.0, 6.6
+CASCODE_TOP = MIRROR_TOP - 23.68
+SWITCH_Y = CASCODE_TOP - 6.32
+PCAS_Y = CASCODE_TOP - 3.3
+rect("NWell", 68.2, SWITCH_Y - 3.2, 115.8, MIRROR_TOP + 2.7)
+rect("ThickGateOx", 68.2, SWITCH_Y - 3.2, 115.8, MIRROR_TOP + 2.7)
+place("ntap1", 69.0, MIRROR_TOP + 1.0, w="45u", l="1u")
+place("ntap1", 69.0, SWITCH_Y - 2.5, w="46u", l="1u")
+
+# mirror and output row, interdigitated
+MIRROR_ROW = ["dummy", "XM11A", "XM5", "XM6", "XM11B", "dummy"]
+CASCODE_ROW = ["dummy", "XM12A", "XM7", "XM8", "XM12B", "dummy"]
+mirror, cascode = {}, {}
+for slot, (upper, lower) in enumerate(zip(MIRROR_ROW, CASCODE_ROW)):
+    x = MIRROR_X + slot * MIRROR_DX
+    device = Mos("pmosHV", x, MIRROR_TOP, 5, 22, rotation=270)
+    device.gate_pad()
+    mirror[slot if upper == "dummy" else upper] = device
+    device = Mos("pmosHV", x, CASCODE_TOP, 3, 2, rotation=270)
+    device.gate_pad()
+    cascode[slot if lower == "dummy" else lower] = device
+
+# pcas diode and switches
+XM10 = Mos("pmosHV", 69.5, SWITCH_Y, 0.5, 35)
+XM16 = Mos("pmosHV", 106.0, SWITCH_Y, 0.5, 0.45)
+XM17 = Mos("pmosHV", 108.0, SWITCH_Y, 0.5, 0.45)
+XM18 = Mos("pmosHV", 110.0, SWITCH_Y, 0.5, 0.45)
+XM13 = Mos("pmosHV", 112.0, SWITCH_Y, 0.5, 0.45)
+for device in (XM10, XM16, XM17, XM18, XM13):
+    device.gate_pad()
+
+# arm capacitor beside the PMOS block
+CAP_X, CAP_Y = 117.5, 81.5
+place("cmim", CAP_X, CAP_Y, w="8u", l="8u")
+
+
+# Wiring
+
+# join vss tie bars along the bottom
+rect("Metal1", ring_right, ring_bottom + 0.1, 117.0, ring_bottom + 0.9)
+rect("Metal1", 68.5, ring_bottom + 0.1, 68.9, 20.4)
+rect("Metal1", 86.1, ring_bottom + 0.1, 86.5, 32.4)
+for x in (RUNS_X - 1.2, RUNS_X + 6 * RUN_DX + 1.7):
+    rect("Metal1", x - 0.42, ring_bottom + 0.1, x + 0.42, RUNS_Y + 23.6)
+for device in (XM9, XM14):
+    x, _ = device.strip_point(0)
+    rect("Metal1", x - 0.08, 20.4, x + 0.08, 22.1)
+for device in (XM19, XM20):
+    x, _ = device.strip_point(0)
+    rect("Metal1", x - 0.08, 32.4, x + 0.08, 33.6)
+label(1, "vss", ring_left + 1.0, ring_bottom + 0.5)
+
+# join vdd ties, sources and capacitor plate
+rect("Metal1", 68.6, SWITCH_Y - 2.4, 69.2, MIRROR_TOP + 1.9)
+for slot in range(6):
+    x = MIRROR_X + slot * MIRROR_DX
+    rect("Metal1", x + 0.5, MIRROR_TOP - 0.23, x + 4.5, MIRROR_TOP + 1.2)
+for device in (XM17, XM18, XM13, XM16, XM10):
+    x, _ = device.strip_point(0)
+    rect("Metal1", x - 0.08, SWITCH_Y - 1.7, x + 0.08, SWITCH_Y + 0.1)
+rect("Metal1", 113.0, MIRROR_TOP + 1.1, 117.4, MIRROR_TOP + 1.9)
+stack(117.0, MIRROR_TOP + 1.5, 1, 5)
+rect("Metal5", 116.7, CAP_Y + 8.0, 117.3, MIRROR_TOP + 1.8)
+label(1, "vdd", 70.0, MIRROR_TOP + 1.5)
+
+# tie end dummies to vdd
+for slot in (0, 5):
+    upper, lower = mirror[slot], cascode[slot]
+    upper.rect("Metal1", 0.07, 4.4, 0.6, 5.62)
+    upper.rect("Metal1", 22.0, 4.4, 22.61, 5.62)
+    lower.rect("Metal1", 0.07, 2.4, 2.61, 3.62)
+
+# join mirror drains to cascode sources
+for slot in range(6):
+    x = MIRROR_X + slot * MIRROR_DX
+    rect("Metal1", x + 0.3, CASCODE_TOP - 0.23, x + 2.7, MIRROR_TOP - 22.45)
+
+# join XM11A and XM11B drains
+link_y = CASCODE_TOP + 0.5
+for slot in (1, 4):
+    via(1, MIRROR_X + slot * MIRROR_DX + 1.5, link_y)
+hwire(2, MIRROR_X + MIRROR_DX + 1.5, MIRROR_X + 4 * MIRROR_DX + 1.5, link_y)
+
+# pbias gate bus
+for name in ("XM11A", "XM5", "XM6", "XM11B"):
+    device = mirror[name]
+    gx, _ = device.at(0, 5.46)
+    for n in range(6):
+        via(1, *device.at(1.5 + n * 3.9, 5.46))
+    vwire(2, gx, MIRROR_TOP - 21.0, MIRROR_TOP + 0.4)
+hwire(2, mirror["XM11A"].at(0, 5.46)[0], mirror["XM11B"].at(0, 5.46)[0], MIRROR_TOP + 0.4)
+pbias_x = MIRROR_X + 3 * MIRROR_DX - 0.6
+via(2, pbias_x, MIRROR_TOP + 0.4)
+drop("pbias", pbias_x, MIRROR_TOP + 0.4)
+
+# pcas gate bus
+for name in ("XM12A", "XM7", "XM8", "XM12B"):
+    device = cascode[name]
+    gx, gy = device.at(1.34, 3.46)
+    via(1, gx, gy)
+    vwire(2, gx, gy, PCAS_Y)
+hwire(2, cascode["XM12A"].at(0, 3.46)[0], cascode["XM12B"].at(0, 3.46)[0], PCAS_Y)
+pcas_x = MIRROR_X + 2 * MIRROR_DX + 3.5
+via(2, pcas_x, PCAS_Y)
+drop("pcas", pcas_x, PCAS_Y)
+
+# drop cascode drains
+for name, net in (("XM12A", "out"), ("XM7", "ncas"), ("XM8", "pbias"), ("XM12B", "out")):
+    x, y = cascode[name].at(2.53, 1.5)
+    stack(x, y, 1, 3)
+    drop(net, x, y)
+
+# wire switch row
+XM10.rect("Metal1", 35.2, 0.3, 35.61, 1.12)
+for device, net in ((XM17, "pbias"), (XM18, "pcas"), (XM13, "arm"), (XM16, "feed"), (XM10, "pcas")):
+    x, y = device.strip_point(1)
+    stack(x, y, 1, 3)
+    drop(net, x, y)
+for device in (XM17, XM18, XM13, XM16):
+    via(1, *device.gate_point())
+en_x, en_y = 114.0, XM17.gate_point()[1]
+hwire(2, XM17.gate_point()[0], en_x, en_y)
+via(2, en_x, en_y)
+drop("en", en_x, en_y)
+gx, gy = XM16.gate_point()
+hwire(2, gx - 0.65, gx, gy)
+via(2, gx - 0.65, gy)
+drop("en_n", gx - 0.65, gy)
+
+# wire NMOS cascodes and bias devices
+XM3.rect("Metal1", 2.2, 9.4, 2.61, 10.62)
+for device, source, gate, drain in (
+    (XM3, "pair_gate", "ncas", None),
+    (XM4, "wide_drain", "ncas", "pbias"),
+    (XM9, None, "pair_gate", "pcas"),
+    (XM14, None, "pair_gate", "arm"),
+):
+    top_y = device.w - 0.3
+    if source:
+        x, y = device.strip_point(0, top_y)
+        stack(x, y, 1, 3)
+        drop(source, x, y)
+    x, y = device.gate_point()
+    stack(x, y, 1, 3)
+    drop(gate, x, y)
+    if drain:
+        x, y = device.strip_point(1, top_y)
+        stack(x, y, 1, 3)
+        drop(drain, x, y)
+
+# wire start-up feed and off switches
+x, y = XM15.strip_point(0)
+stack(x, y, 1, 3)
+drop("ncas", x, y)
+x, y = XM15.strip_point(1)
+stack(x, y, 1, 3)
+drop("feed", x, y)
+x, y = XM15.at(5.5, XM15.w + 0.46)
+stack(x, y, 1, 3)
+drop("arm", x, y)
+for device, net in ((XM19, "pair_gate"), (XM20, "ncas")):
+    x, y = device.strip_point(1)
+    stack(x, y, 1, 3)
+    drop(net, x, y)
+    via(1, *device.gate_point())
+gy = XM19.gate_point()[1]
+hwire(2, XM19.gate_point()[0], 102.5, gy)
+via(2, 102.5, gy)
+drop("en_n", 102.5, gy)
+
+# chain runs 1 to 5, dummies on vss
+for run, end in ((1, 0), (2, 1), (3, 0), (4, 1)):
+    x1, y = run_end(run, end)
+    x2, _ = run_end(run + 1, end)
+    rect("Metal1", x1, y - 0.15, x2, y + 0.15)
+for end in (0, 1):
+    x, y = run_end(0, end)
+    rect("Metal1", RUNS_X - 1.2, y - 0.15, x, y + 0.15)
+    # Start the bottom strap at run 5, whose lower end is the chain's vss end.
+    x, y = run_end(5 if end == 0 else 6, end)
+    rect("Metal1", x, y - 0.15, RUNS_X + 6 * RUN_DX + 1.7, y + 0.15)
+x, y = run_end(1, 1)
+rect("Metal1", x - 0.16, y, x + 0.16, y + 1.2)
+stack(x, y + 1.2, 1, 3)
+drop("wide_source", x, y + 1.2)
+
+# drop capacitor top plate to arm
+arm_x, arm_y = CAP_X + 3.0, CAP_Y - 3.0
+rect("TopMetal1", arm_x - 0.82, arm_y, arm_x + 0.82, CAP_Y + 1.0)
+via(5, arm_x, arm_y)
+stack(arm_x, arm_y, 3, 5)
+drop("arm", arm_x, arm_y)
+
+# draw tracks between their outer drops
+for net, y in TRACK.items():
+    hwire(4, min(taps[net]), max(taps[net]), y)
+for net in ("en", "en_n", "out"):
+    label(4, net, min(taps[net]), TRACK[net])
+
+# write the cell
+os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+layout.write(sys.argv[1])
+box = top.dbbox()
+print(f"wrote {sys.argv[1]}, {box.width():.1f} um x {box.height():.1f} um")
