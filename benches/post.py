@@ -9,15 +9,22 @@ from waveform import (  # noqa: E402
     loop_figures,
     quantizer_figures,
     read_wrdata,
+    retimer_figures,
+    ripple_figures,
+    search_offset,
     settle_figures,
-    staircase_offset,
+    shifter_figures,
 )
 
 PERIOD = 1 / 1024
 REFERENCE = 1.0
 LOOP_SETTLE_CYCLES = 16
 LOOP_CYCLES = 128
-OFFSET_STEPS = 121
+OFFSET_RESOLUTION = 0.25e-3
+RIPPLE_PHASES = (0, 90, 180, 270)
+RETIMER_CYCLES = 24
+RETIMER_IDD_EDGES = (3, 13)
+SHIFTER_CYCLES = 16
 
 
 def setting(name):
@@ -37,15 +44,27 @@ def quantizer(record):
 
 
 def offset(record):
-    return {"offset_mv": staircase_offset(record, setting("SIGNOFF_VDD"), REFERENCE, PERIOD - 1e-6, PERIOD,
-                                          OFFSET_STEPS)}
+    return {"offset_mv": search_offset(record, setting("SIGNOFF_VDD"), OFFSET_RESOLUTION)}
 
 
 def enable(record):
     return settle_figures(record, setting("SIGNOFF_VDD"))
 
 
-MEASURES = {"loop": loop, "quantizer": quantizer, "offset": offset, "enable": enable}
+def ripple(record):
+    return ripple_figures(record, setting("SIGNOFF_VDD"), RIPPLE_PHASES)
+
+
+def retimer(record):
+    return retimer_figures(record, setting("SIGNOFF_VDD"), RETIMER_CYCLES, RETIMER_IDD_EDGES)
+
+
+def level_down(record):
+    return shifter_figures(record, setting("SIGNOFF_VDD"), setting("SIGNOFF_VDD_LOGIC"), SHIFTER_CYCLES)
+
+
+MEASURES = {"loop": loop, "quantizer": quantizer, "offset": offset, "enable": enable, "ripple": ripple,
+            "retimer": retimer, "level_down": level_down}
 
 
 def main(arguments):

@@ -141,24 +141,6 @@ def quantizer_figures(columns, supply, reference, start, guard=1e-6, margin=20e-
     return figures
 
 
-def staircase_offset(columns, supply, reference, first_read, period, steps):
-    """Input-referred offset from a rising staircase, in mV.
-
-    The decision held in d is read once a step. The offset is the midpoint between the last
-    step that still gave a one (input below the threshold) and the step after it.
-    """
-    require(columns, ("time", "d", "solution"))
-    time = columns["time"]
-    reads = [first_read + index * period for index in range(steps)]
-    decisions = [sample(time, columns["d"], moment) > supply / 2 for moment in reads]
-    levels = [sample(time, columns["solution"], moment) - reference for moment in reads]
-
-    if not decisions[0] or decisions[-1]:
-        raise WaveformError("no decision change inside the staircase")
-    last_high = max(index for index, decision in enumerate(decisions) if decision)
-    return 1e3 * (levels[last_high] + levels[last_high + 1]) / 2
-
-
 def average(time, values, start, stop):
     """Time average of values from start to stop, trapezoidal."""
     if not time[0] <= start < stop <= time[-1]:
@@ -198,3 +180,301 @@ def settle_figures(columns, supply, pulse=2, band=0.01, final_window=100e-6):
     settle = (max(outside) - start) if outside else 0.0
     peak = max(value for _, value in window)
     return {"settle_us": 1e6 * settle, "overshoot_pct": max(0.0, 100 * (peak - final) / final)}
+
+
+def integral(time, values, start, stop):
+    """Integral of values from start to stop, trapezoidal."""
+    return average(time, values, start, stop) * (stop - start)
+
+
+def ripple_figures(columns, supply, phases, tail=20e-6):
+    """Worst pulse charge shift under supply ripple over its phases, in percent.
+
+    Every output's charge is taken from the start of the enable rise (10% of the supply) to the
+    end of the record, which must reach tail past the fall of the enable, so that the turn-off
+    tail is included. Each phase's output is compared with the clean output.
+    """
+    names = [f"ripple_{phase}" for phase in phases]
+    require(columns, ["time", "enable", "clean"] + names)
+    if not phases:
+        raise WaveformError("no ripple phase to judge")
+    time = columns["time"]
+    rises = crossings(time, columns["enable"], 0.1 * supply, True)
+    falls = crossings(time, columns["enable"], 0.1 * supply, False)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise WaveformError(f"{len(rises)} enable rises and {len(falls)} falls, need one whole pulse")
+    if time[-1] < falls[0] + tail:
+        raise WaveformError(f"record ends {time[-1] - falls[0]} s after the enable fall, need {tail} s")
+    start, stop = rises[0], time[-1]
+
+    clean = integral(time, columns["clean"], start, stop)
+    if clean <= 0:
+        raise WaveformError(f"clean pulse charge {clean} is not positive")
+    shifts = [100 * abs(integral(time, columns[name], start, stop) - clean) / clean for name in names]
+    worst = max(range(len(phases)), key=lambda index: shifts[index])
+    return {"charge_shift_pct": shifts[worst], "worst_phase_deg": phases[worst], "charge_nc": 1e9 * clean}
+
+
+# Timing that cannot be measured reads as very late or as a negative margin, so a limit on it fails.
+LATE_NS = 1e9
+
+
+def steady(time, values, start, stop, level):
+    """True where values stay above level from start to stop, False where they stay at or
+    below it, None where they cross it."""
+    inside = [sample(time, values, start), sample(time, values, stop)]
+    inside += [value for moment, value in zip(time, values) if start < moment < stop]
+    if all(value > level for value in inside):
+        return True
+    if all(value <= level for value in inside):
+        return False
+    return None
+
+
+def edges(time, values, level):
+    """Crossings of level in either direction, in time order."""
+    return sorted(crossings(time, values, level, True) + crossings(time, values, level, False))
+
+
+def within(moments, start, stop):
+    return [moment for moment in moments if start <= moment < stop]
+
+
+def clock_cycles(time, clk, supply, span):
+    """Rising clk edges with the falling edge that follows, and where each cycle ends.
+
+    A cycle ends at the next rising edge, or for the last one at the end of the record, which
+    must then reach span past its falling edge.
+    """
+    rising = crossings(time, clk, supply / 2, True)
+    falling = crossings(time, clk, supply / 2, False)
+    cycles = []
+    for index, rise in enumerate(rising):
+        closes = rising[index + 1] if index + 1 < len(rising) else time[-1]
+        middle = within(falling, rise, closes)
+        if len(middle) != 1:
+            if index + 1 < len(rising):
+                raise WaveformError(f"cycle at {rise}: {len(middle)} falling clk edges")
+            break
+        if index + 1 == len(rising) and closes < middle[0] + span:
+            break
+        cycles.append((rise, middle[0], closes))
+    if not cycles:
+        raise WaveformError("no whole clk cycle in the record")
+    return cycles
+
+
+def retimer_figures(columns, supply, expected_cycles, idd_edges, guard=1e-6, d_window=100e-6, q_from=100e-6,
+                    q_before=10e-6, clear_guard=200e-9):
+    """Capture, enable and clear errors, timing and supply current of the retimer.
+
+    Cycle k opens at a rising clk edge. Out of reset (reset_n high at the edge), d over the
+    d_window before the edge must match q from q_from after the edge to q_before ahead of the
+    falling edge. With q high, en must rise once in the clk-high half and fall once within
+    guard after the falling edge, at half the supply and at the 10% runt level alike. With q low,
+    en must not cross either level, and it must not before the first edge either. Where q moves,
+    the clock to q delay is taken at half the supply, and the gate margin runs from q settling
+    (90% rising, 10% falling) to en rising or, for a falling q, to the delayed clock rising. The
+    clear check wants q and en below half the supply from clear_guard after reset_n falls until
+    it rises again. The supply current is averaged between the two rising clk edges idd_edges.
+    The record must hold exactly expected_cycles whole cycles.
+    """
+    require(columns, ("time", "clk", "reset_n", "d", "q", "en", "clk_delayed", "supply"))
+    time = columns["time"]
+    half, runt, settled = supply / 2, 0.1 * supply, 0.9 * supply
+    cycles = clock_cycles(time, columns["clk"], supply, guard)
+    if len(cycles) != expected_cycles:
+        raise WaveformError(f"{len(cycles)} whole clk cycles in the record, expected {expected_cycles}")
+
+    clk_up = crossings(time, columns["clk"], half, True)
+    delayed_up = crossings(time, columns["clk_delayed"], half, True)
+    q_edges = edges(time, columns["q"], half)
+    q_settled_up = crossings(time, columns["q"], settled, True)
+    q_settled_down = crossings(time, columns["q"], runt, False)
+    en_up = crossings(time, columns["en"], half, True)
+    en_down = crossings(time, columns["en"], half, False)
+    runt_up = crossings(time, columns["en"], runt, True)
+    runt_down = crossings(time, columns["en"], runt, False)
+
+    capture_errors = 0
+    glitches = 0
+    clk_to_q = []
+    margins = []
+    moves = {True: 0, False: 0}
+    q_last = False
+    for rise, fall, closes in cycles:
+        in_reset = sample(time, columns["reset_n"], rise) < half
+        d_bit = steady(time, columns["d"], rise - d_window, rise, half)
+        q_bit = steady(time, columns["q"], rise + q_from, fall - q_before, half)
+        q_high = bool(q_bit)
+
+        # capture
+        if not in_reset and (d_bit is None or q_bit is None or d_bit != q_bit):
+            capture_errors += 1
+
+        # clock to q and gate margin where q moves
+        if q_high != q_last and not in_reset:
+            moves[q_high] += 1
+            clocks = within(clk_up, rise - guard, fall)
+            outputs = within(q_edges, rise - guard, fall)
+            if len(clocks) == 1 and len(outputs) == 1:
+                clk_to_q.append(1e9 * (outputs[0] - clocks[0]))
+            else:
+                clk_to_q.append(LATE_NS)
+            if q_high:
+                settles, gates = within(q_settled_up, rise - guard, fall), within(en_up, rise - guard, fall)
+            else:
+                settles, gates = within(q_settled_down, rise - guard, fall), within(delayed_up, rise - guard, fall)
+            if len(settles) == 1 and len(gates) == 1:
+                margins.append(1e9 * (gates[0] - settles[0]))
+            else:
+                margins.append(-LATE_NS)
+        q_last = q_high
+
+        # enable edges
+        expected = int(q_high)
+        stray = sum(abs(len(within(found, rise, closes)) - expected)
+                    for found in (en_up, en_down, runt_up, runt_down))
+        if q_high:
+            stray += abs(len(within(en_up, rise, fall)) - 1)
+            stray += abs(len(within(en_down, fall, fall + guard)) - 1)
+        glitches += stray
+
+    # enable before the first edge
+    glitches += len(within(runt_up + runt_down, time[0], cycles[0][0]))
+
+    if not moves[True] or not moves[False]:
+        raise WaveformError(f"q rises {moves[True]} and falls {moves[False]} times out of reset, need both")
+
+    # clear
+    clear_errors = 0
+    asserted = crossings(time, columns["reset_n"], half, False)
+    released = crossings(time, columns["reset_n"], half, True)
+    if columns["reset_n"][0] < half:
+        asserted.insert(0, time[0])
+    if not asserted:
+        raise WaveformError("reset_n is never low")
+    for start in asserted:
+        ends = [moment for moment in released if moment > start]
+        stop = ends[0] if ends else time[-1]
+        if stop <= start + clear_guard:
+            raise WaveformError(f"reset_n low at {start} for less than {clear_guard} s")
+        for name in ("q", "en"):
+            if steady(time, columns[name], start + clear_guard, stop, half) is not False:
+                clear_errors += 1
+
+    # supply current
+    first, last = idd_edges
+    if not 0 <= first < last < len(cycles):
+        raise WaveformError(f"supply current edges {first} to {last}, {len(cycles)} cycles in the record")
+    if any(sample(time, columns["reset_n"], cycles[index][0]) < half for index in range(first, last + 1)):
+        raise WaveformError(f"reset_n low between edges {first} and {last}")
+    idd = average(time, columns["supply"], cycles[first][0], cycles[last][0])
+
+    return {"capture_errors": capture_errors, "en_glitches": glitches, "clear_errors": clear_errors,
+            "clk_to_q_ns": max(clk_to_q), "gate_margin_ns": min(margins), "idd_na": 1e9 * idd}
+
+
+def transition(moments_low, moments_high, start, stop):
+    """10% to 90% time of the one output edge between start and stop, in ns."""
+    low, high = within(moments_low, start, stop), within(moments_high, start, stop)
+    if len(low) != 1 or len(high) != 1:
+        return LATE_NS
+    return 1e9 * abs(high[0] - low[0])
+
+
+def shifter_figures(columns, supply, logic_supply, expected_cycles, guard=1e-6, span=5e-6, settle=100e-6):
+    """Capture errors, delays and output edges of the down-shifter.
+
+    Cycle k opens at a rising clk edge and ends at the next one. The bit from settle after the
+    edge to the falling edge must match what the flip-flop behind the shifter holds from settle
+    after the falling edge (clk_logic rising) to the end of the cycle. Delays run from the input
+    crossing half of the supply to the output crossing half of the logic supply, inside a window
+    from guard before to span after each clk edge, and for the bit only where it moves. The
+    edge time is the longest 10% to 90% output transition. The record must hold exactly
+    expected_cycles whole cycles.
+    """
+    require(columns, ("time", "clk", "bit", "clk_logic", "bit_logic", "captured"))
+    time = columns["time"]
+    half, logic_half = supply / 2, logic_supply / 2
+    cycles = clock_cycles(time, columns["clk"], supply, settle + span)
+    if len(cycles) != expected_cycles:
+        raise WaveformError(f"{len(cycles)} whole clk cycles in the record, expected {expected_cycles}")
+
+    clk_edges = edges(time, columns["clk"], half)
+    bit_edges = edges(time, columns["bit"], half)
+    outputs = {}
+    for name in ("clk_logic", "bit_logic"):
+        outputs[name] = (edges(time, columns[name], logic_half), edges(time, columns[name], 0.1 * logic_supply),
+                         edges(time, columns[name], 0.9 * logic_supply))
+
+    errors = 0
+    clk_delays = []
+    bit_delays = []
+    transitions = []
+    for rise, fall, closes in cycles:
+        # capture at the clk_logic rise
+        bit = steady(time, columns["bit"], rise + settle, fall, half)
+        captured = steady(time, columns["captured"], fall + settle, closes, logic_half)
+        if bit is None or captured is None or bit != captured:
+            errors += 1
+
+        # clk path, both edges
+        middle, low, high = outputs["clk_logic"]
+        for edge in (rise, fall):
+            start, stop = edge - guard, edge + span
+            inputs, moved = within(clk_edges, start, stop), within(middle, start, stop)
+            if len(inputs) == 1 and len(moved) == 1:
+                clk_delays.append(1e9 * (moved[0] - inputs[0]))
+            else:
+                clk_delays.append(LATE_NS)
+            transitions.append(transition(low, high, start, stop))
+
+        # bit path where the bit moves
+        start, stop = rise - guard, rise + span
+        inputs = within(bit_edges, start, stop)
+        if inputs:
+            middle, low, high = outputs["bit_logic"]
+            moved = within(middle, start, stop)
+            if len(inputs) == 1 and len(moved) == 1:
+                bit_delays.append(1e9 * (moved[0] - inputs[0]))
+            else:
+                bit_delays.append(LATE_NS)
+            transitions.append(transition(low, high, start, stop))
+
+    if not bit_delays:
+        raise WaveformError("the bit never moves at a clk edge")
+    return {"shifter_errors": errors, "bit_delay_ns": max(bit_delays), "clk_delay_ns": max(clk_delays),
+            "edge_ns": max(transitions)}
+
+
+def search_offset(columns, supply, resolution, rail=0.2):
+    """Input-referred offset from the trials of a threshold search, in mV.
+
+    Each trial holds an input level (solution minus reference) and the decision latched in d
+    and d_n. A one (d high) means the input stood below the threshold. The offset is the
+    midpoint between the highest level decided one and the lowest level decided zero, and those
+    two must lie within resolution of each other.
+    """
+    require(columns, ("level", "d", "d_n"))
+    if supply <= 0:
+        raise WaveformError(f"supply {supply} V is not positive")
+    high, low = (1 - rail) * supply, rail * supply
+
+    ones, zeros = [], []
+    for index, (level, d, d_n) in enumerate(zip(columns["level"], columns["d"], columns["d_n"])):
+        if d > high and d_n < low:
+            ones.append(level)
+        elif d < low and d_n > high:
+            zeros.append(level)
+        else:
+            raise WaveformError(f"trial {index}: d at {d:.3g} V and d_n at {d_n:.3g} V are no decision")
+
+    if not ones or not zeros:
+        raise WaveformError(f"no decision change in {len(ones) + len(zeros)} trials")
+    below, above = max(ones), min(zeros)
+    if below >= above:
+        raise WaveformError(f"one at {1e3 * below:.4g} mV is not below zero at {1e3 * above:.4g} mV")
+    if above - below > resolution * (1 + 1e-6):
+        raise WaveformError(f"threshold only bracketed to {1e3 * (above - below):.4g} mV")
+    return 1e3 * (below + above) / 2

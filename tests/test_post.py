@@ -12,17 +12,18 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import post  # noqa: E402
 
-PERIOD = 1 / 1024
 
 
 def write_offset_record(folder, threshold):
-    """Staircase from -15 mV in 0.25 mV steps a period, moving mid-period, d high below threshold."""
+    """Bisection from -16 mV to 16 mV in seven trials, d high while the level is below threshold."""
+    low, high = -16e-3, 16e-3
     with open(os.path.join(folder, "offset.txt"), "w") as handle:
-        handle.write(" time d solution\n")
-        for index in range(121 * 20 + 21):
-            time = index * PERIOD / 20
-            level = -15e-3 + 0.25e-3 * int(time / PERIOD + 0.5)
-            handle.write(f" {time:.12e} {3.3 if level < threshold else 0.0:.6e} {1.0 + level:.9e}\n")
+        handle.write(" trial level d d_n\n")
+        for index in range(7):
+            level = (low + high) / 2
+            one = level < threshold
+            handle.write(f" {index} {level:.9e} {3.3 if one else 0.0} {0.0 if one else 3.3}\n")
+            low, high = (level, high) if one else (low, level)
 
 
 def run(arguments, environment):

@@ -1,0 +1,61 @@
+dac output current noise, enabled core
+
+* supply and enable, held on through the driver's resistance
+Vsupply vdd 0 {vdd}
+Venable enable_source 0 {vdd}
+Venable_n enable_n_source 0 0
+Renable enable_source en 1k
+Renable_n enable_n_source en_n 1k
+
+* electrode held at 1.0 V
+* The ac value is needed because .noise without one on its input source gives up after the
+* operating point ('Too many iterations without convergence').
+Vout out 0 dc 1.0 ac 1
+
+* noiseless current sense, 1 V per A of output current
+Hsense sense 0 Vout 1
+
+Xdac vdd 0 en en_n out dac_core
+
+* Select the sparse solver, because KLU breaks .noise.
+.option sparse
+
+.control
+* check that the core runs
+* A self-biased core also has a state with no current, in which its noise reads near zero.
+* The reset makes .noise start its own operating point from the same state as this one, so it
+* lands on the same solution. Without it the second solution failed at slow_cold and fell back
+* to a transient operating point with the core off.
+op
+let current_ua = 1e6 * i(vout)
+if current_ua < 1
+  echo error: the core carries only $&current_ua uA at the operating point
+  quit 1
+end
+print current_ua
+reset
+
+* sweep 1/64 Hz to 1 Hz
+noise v(sense) Vout oct 16 0.015625 1
+
+* check that the sweep ran to its end
+strcmp missing $curplot noise2
+if $missing ne 0
+  echo error: the noise analysis did not finish
+  quit 1
+end
+
+* density at 1 Hz, the last of 97 points, and the total over the sweep
+setplot noise1
+let last = length(frequency) - 1
+let stop_hz = frequency[last]
+let density_pa = 1e12 * onoise_spectrum[last]
+let rms_pa = 1e12 * noise2.onoise_total
+if (last ne 96) or (abs(stop_hz - 1) > 1e-6) or not (density_pa > 0) or not (rms_pa > 0)
+  echo error: the noise sweep is not whole with $&last intervals up to $&stop_hz Hz
+  quit 1
+end
+print density_pa rms_pa
+.endc
+
+.end
