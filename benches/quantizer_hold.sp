@@ -40,7 +40,8 @@ Cw_en en 0 10f
 Cw_enn en_n 0 10f
 
 * Tight truncation control: with the default trtol the solver stalls at the clock source's corners.
-.option trtol=1
+* The 10 pS junction shunt, as in the loop benches, stops a stall at ff, 70 C and 3.0 V.
+.option trtol=1 gmin=1e-11
 
 .control
 set wr_singlescale

@@ -2,14 +2,21 @@ Design notes
 ============
 
 Each entry is a failure met while the blocks were designed, with its cause and the fix. The
-figures come from schematic simulations with ``signoff sim`` at the named corner.
+figures come from ``signoff sim`` at the named corner, on the schematic unless the entry says
+that the DAC core was extracted.
 
 DAC core
 --------
 
 Output current far too low
    The first cut gave 0.27 uA. The rppd subcircuit takes ``l`` as the length of one run, and a
-   resistor with ``b`` bends is about (b + 1) l long. R is now w = 0.5 um, l = 23.2 um, b = 4.
+   resistor with ``b`` bends is about (b + 1) l long. R was then w = 0.5 um, l = 23.2 um,
+   b = 4, and is now drawn as five straight runs of that length in series.
+
+Resistor redrawn for the layout
+   One bent rppd with b = 4 leaves no room for dummy runs beside its outer runs. The resistor is
+   now five straight 23.2 um runs (b = 0) in series, placed side by side between two dummy runs.
+   The pulse current at tt moved from 1.898 uA to 1.930 uA on the schematic.
 
 No headroom for a stacked PMOS cascode
    Two PMOS gate-source drops take about 2.1 V at tt and more at ss and 0 C, which leaves almost
@@ -43,6 +50,45 @@ PMOS cascodes add little supply rejection
    The NMOS cascode on the wide side carries the rejection: with its gate on vdd the shift is
    1.9% at tt. That slip is the planted fault ``lost_cascode_bias``.
 
+Noise at 1 Hz
+   ``dac_noise`` gives 77.8 pA/sqrt(Hz) at 1 Hz at tt, against the 150 pA/sqrt(Hz) budget
+   (``signoff sim`` on the schematic, 2026-12-23). Almost all of it is MOS flicker noise. The
+   per-device contributions of ngspice's noise analysis, read at 1 Hz at tt, add in power to the
+   total exactly:
+
+   ===========================================  ===================  ==============
+   Device group                                 pA/sqrt(Hz) at 1 Hz  Share of power
+   ===========================================  ===================  ==============
+   PTAT pair, unit device XM1                   56.1                 52.0%
+   PMOS mirror XM5 and XM6                      45.8                 34.6%
+   PTAT pair, wide side XM2A to XM2H            20.2                 6.8%
+   Output mirror XM11A and XM11B                19.6                 6.4%
+   rppd resistor, five runs                     4.0                  0.3%
+   Cascodes                                     0.3                  0.0%
+   Bias, start-up, off switches                 under 0.01           0.0%
+   ===========================================  ===================  ==============
+
+   The rppd resistor does make noise in ``.noise``: 1.78 pA/sqrt(Hz) a run at 1 Hz, of which
+   1.70 is its flicker term and 0.50 its thermal term. The thermal part matches a hand estimate
+   of 0.47 pA (sqrt(4kTR) of one 12 kOhm run over the 60 kOhm total, times the output mirror
+   ratio of 2). A quieter core would start with a larger unit device XM1.
+
+Layout
+------
+
+Output folder missing
+   ``make layout`` stopped on a clean tree because ``build/gds/`` did not exist. The layout
+   script now creates the folder before it writes the GDS.
+
+A resistor run short is also an LVS error
+   The planted layout fault was first meant as a slip that LVS does not see. A resistor drawn
+   one run short, or with one run shorted by its strap, is seen by LVS as well (92.8 um of
+   resistor against the schematic's 116 um), because LVS merges series resistors and compares
+   their size. No slip was found that moves the pulse current and still matches, since wiring
+   capacitance does not change a current averaged from 100 us into the pulse. The planted fault
+   ``shorted_resistor_run`` (the top strap drawn one run too far) is kept, because the row that
+   it names also fails: the extracted pulse current reads 3.09 uA at fast_hot.
+
 Benches
 -------
 
@@ -71,6 +117,15 @@ Time stamps in the records
    share a time stamp. The record reader accepted only strictly rising time and refused the
    loop record. Equal stamps are now allowed and only time running backwards is refused.
 
+Noise of a core that was off
+   On the extracted core at slow_cold the first ``dac_noise`` run printed 0.014 pA/sqrt(Hz),
+   which would have passed its row. The deck's check ``op`` converged by source stepping, but
+   the operating point that ``.noise`` then computes failed gmin and source stepping and fell
+   back to a transient one, which landed on the core's zero-current state. A ``reset`` between
+   the two makes them start from the same state and reach the same solution, which reads
+   68.8 pA/sqrt(Hz), as on the schematic. The deck also stops when the core carries under 1 uA
+   at its operating point or the sweep does not reach 1 Hz.
+
 Comparator
 ----------
 
@@ -90,7 +145,33 @@ Solver stalls at clock edges
    With second-order gear, about one offset run in six stopped with 'timestep too small' at a
    clock edge. trtol, abstol, chgtol, rshunt, trap, KLU, more clk capacitance and resized
    devices did not cure it. The offset bench uses first-order gear (``maxord=1``), which ran
-   96 stress runs, the 30 samples and every corner without a failure.
+   96 stress runs of the staircase bench, then 90 samples of the bisection bench, without a
+   failure. With ``trtol=20`` the bisection ran a third faster, but one tt sample stalled at
+   its first clock edge, so the default trtol stays. A trial that stops early would read as a
+   zero decision, so the deck now stops with an error when a transient ends short.
+
+Cold first decision
+   The bisection first ran one decision a transient, straight from the operating point with clk
+   high. There the source node sits at 0.18 V and the tail at 0 V, against about 1.0 V and
+   1.1 V just before a decision in continuous clocking, and the threshold came out 0.6 to 1 mV
+   away from a 121-step staircase with the retimer as load (tt sample 2: 2.94 mV against
+   1.875 mV). Starting with clk low still left 0.25 mV, and a reltol of 1e-5 did not change
+   it. Every trial now makes two decisions and only the second counts. The first is taken
+   32 mV below the level under test, so it also fixes the previous decision to one as in the
+   rising staircase, because the threshold moves by 0.25 to 0.4 mV with the previous decision.
+   The two-decision trial gives 1.875 mV for tt sample 2, as the staircase does.
+
+Cost of the retimer as load
+   Loaded by the retimer, every clock edge costs about 2 s, and a 121-step staircase took about
+   7.5 minutes a sample. The bisection takes 48 to 51 s a sample. A single clocked run with
+   ``stop`` and ``resume`` between levels was tried, but ngspice reported 'Too many iterations
+   without convergence' at the first stop, so it was not used.
+
+Stall in the crossing runs
+   ``quantizer_hold`` stopped with 'timestep too small' at 4.0 ms at ff, 70 C and 3.0 V, one of
+   the crossing corners, although it had run there before the DAC core got its layout key, a
+   change that does not touch the comparator's netlist but moves the solver's path. With
+   ``gmin=1e-11``, as in the loop benches, it ran at all six corners.
 
 Retimer and down-shifter
 ------------------------
@@ -137,6 +218,24 @@ Solver stalls in the loop benches
    start, since a reset edge on it made the stall more frequent. The stall is a numerical one
    and has no circuit cause found yet, so a new stall in these benches is most likely the same
    fault.
+
+Stall on the extracted core at fast_hot
+   With the DAC core extracted, ``loop`` at fast_hot stopped at 7.91 ms, at the first step of a
+   rising clk edge, while clk still sat at 0 V and no node had started to move. The circuit was
+   searched first. At that instant clk is low, so the comparator's tail and source are driven
+   through the tail switch. The extraction holds seven nodes with no device on them, the bodies
+   of the rppd runs, each with about 2.5 fF to vss and only signoff's 1 POhm to ground. A hand
+   copy of the deck without those nodes ran through all 142.6 ms, but giving each a 1 GOhm path
+   to ground stalled at the same point, so a missing DC path is not the cause. The node
+   voltages at the last good point were then set by ``.ic`` in a fresh run, which stepped
+   through the same clock edge, so the state of the circuit is sound and the stall lies in the
+   integrator's history after a long quiet stretch with 5 us steps. Forty Newton iterations a
+   step in place of ten, ``reltol=1e-5`` (which also ran past the 15-minute time-out) and a
+   100 pA ``abstol`` each stalled somewhere among the nine loop runs, and a 400 fF clock line
+   moved the stall to 125.1 ms. With ``gmin=1e-11`` all nine runs (three benches at three
+   corners) ran through, and their figures agree to 0.01% with those of the runs that finished
+   without it. The stall still moves with the netlist, so a change to any block calls for the
+   nine runs again.
 
 Run time
    About 500 time points are spent on each clock edge and, with a 1 us maximum step, one a

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked out by hand
-arithmetic or a behavioural model, and the plan was changed before design started. No limit of
-the specification was eased. The last column names the bench or row that now covers the case.
+The plan was reviewed before any circuit was drawn, and again after the first blocks met their
+rows on the schematic (R10 to R14). Each finding below was worked out by hand arithmetic or a
+behavioural model, and the plan was changed before the work it concerns. No limit of the
+specification was eased. The last column names the bench or row that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -70,14 +71,16 @@ the specification was eased. The last column names the bench or row that now cov
      - medium
      - The noise budget is split, 0.15 nA for the DAC and 0.12 nA for the comparator, which
        needs 10 um2 or more per input device.
-     - Open: comparator ``.noise`` and the project's row ``model.sndr_total_db`` come with
-       the model (listed in signoff/pending).
+     - ``comparator_noise.density_uv`` at every corner, row ``comparator_noise_density`` (at
+       most 15 uV/sqrt(Hz) at 1 Hz). The project's row ``model.sndr_total_db`` comes with the
+       model (listed in signoff/pending).
    * - R8
      - The pulse-current spread had no mismatch term. A small core pair leaves about 15% of
        parts outside the window at each extreme corner.
      - medium
      - The pair is sized for a current sigma under 1.5%.
-     - Open: a 30-sample stretch row on ``dac_pulse.current_ua`` (listed in signoff/pending).
+     - Row ``pulse_current_mismatch``: 30 samples of ``dac_pulse.current_ua`` at tt,
+       slow_cold and fast_hot, every sample within 1.4 to 2.6 uA, on the extracted core.
    * - R9
      - The settling window had no end, so a whole pulse would report its own turn-off, and
        "final" was undefined.
@@ -85,6 +88,55 @@ the specification was eased. The last column names the bench or row that now cov
      - The search runs from en rising to en falling, and final is the mean over the last
        100 us of the pulse.
      - ``dac_enable.settle_us`` at every corner.
+   * - R10
+     - CI time. A loop corner takes 7 to 11 minutes and the 121-step offset staircase about a
+       minute a sample. With 60 more offset samples, loaded by the retimer, and 60 pulse-current
+       samples, CI would need about 54 minutes on 8 cores against its 30-minute aim.
+     - high
+     - The offset bench bisects for the threshold from -16 mV to 16 mV in seven short
+       transients that keep the sample's mismatch, which leaves a 0.25 mV bracket in about 10.5
+       clock periods a sample. A 30-sample corner takes about 12 minutes on 2 cores with the
+       retimer as load. CI prints the run time of every configuration.
+     - ``comparator_offset.offset_mv`` at every corner (rows ``comparator_offset_sigma`` and
+       ``comparator_offset_sigma_extremes``) and the CI log's times.
+   * - R11
+     - A dead zone taken over one output word measures the word's step. With no leak at all a
+       16-cycle average shows flat steps of 6.25% and passes the 3% minimum, and at OSR 512 the
+       0.2% word step lands the real 0.3% zone on the 0.5% maximum.
+     - high
+     - Each transfer point is the long-run density after at least 10 tau, over at least 2^16
+       cycles, with input steps of at most 0.01% of full scale.
+     - Planned: model tests (no leak gives no step wider than the input step, a discrete-time
+       leak a gives (1 - a) / (1 + a)) and ``model.deadzone_osr16_pct``,
+       ``model.deadzone_osr512_pct`` (listed in signoff/pending).
+   * - R12
+     - The decimator's rst_n has no source in the 1.2 V domain. A logic reset released before
+       reset_n lets the first word integrate about 600 zeros from the held loop, so it reads a
+       third of its settled value with valid high. A 1536-cycle long run also ends before the
+       third frame leaves the output register.
+     - medium
+     - level_down gets a reset channel that drives the decimator's rst_n, valid stays low for
+       the first frame after that release, and the long run lasts at least 2048 cycles.
+     - Planned: the level_down bench with the reset channel at every corner, the decimator
+       bench's first-frame case and the long run (listed in signoff/pending).
+   * - R13
+     - The planned model fault could not fail a model row. A 22 um to 2.2 um slip in the output
+       mirror's length multiplies the mirror ratio by 10 and fails the pulse current instead,
+       and the model rescales to the new full scale.
+     - medium
+     - The DAC slip is chosen by its ``dac_noise`` result: at least 350 pA/sqrt(Hz) at 1 Hz with
+       the pulse current still in its window.
+     - Planned: the fault ``fault_output_mirror_length``, failing ``model_sndr`` at some corner
+       (listed in signoff/pending).
+   * - R14
+     - Once the DAC core is drawn, its benches simulate the extracted layout. A fault that
+       patches only the schematic either leaves the simulated netlist as it was or breaks the
+       layout match, so it would be caught by the wrong check or not at all.
+     - medium
+     - A fault in the drawn core patches the schematic and layout/dac_core.py together, and its
+       ``build`` rebuilds the layout, so LVS still matches and the named row fails.
+     - The faults check with ``lost_cascode_bias`` (failing ``supply_charge_shift``) and the
+       layout fault ``shorted_resistor_run`` (failing ``pulse_current_extracted``).
    * - D1
      - After reset the decimator's combs hold zero, so the first word of a constant density
        of 0.5 reads 65,536 where the settled word is 131,072. If valid pulses for that word, a
@@ -95,3 +147,14 @@ the specification was eased. The last column names the bench or row that now cov
        512-sample frame after reset.
      - Open: the decimator and its self-checking bench, which must check this case (listed in
        signoff/pending).
+
+Crossing runs
+-------------
+
+The signed-off corners pair slow devices with cold, low supply and high-resistance passives, and
+fast devices with the opposite. Each block's shortest bench was also run once at the crossings
+that the specification's ranges allow (slow and cold at 3.0 V with low-resistance passives, fast
+and hot at 3.0 V, fast and hot at 3.6 V with high-resistance passives), with ``make crossings``
+on 2026-12-23. Every row was met, the DAC rows on the extracted core. The only finding was a
+solver stall in ``quantizer_hold`` at fast and hot with 3.0 V, cured as in the loop benches. The
+table is in doc/crossings.rst.

@@ -1,0 +1,28 @@
+* Whole-loop surroundings
+.include circuits/feedback_dac.spice
+
+* clock wire to the three blocks
+Rclk clk_source clk 1k
+Cclk_line clk 0 200f
+
+* reset driver
+Rreset reset_source reset_n 1k
+
+* reference buffer output
+Rref vref_source vref 10k
+Cref vref 0 100p
+
+* sensor, returned to the solution node
+Rct electrode solution 500k
+Cdl electrode solution 0.32u
+Iin electrode solution {iin}
+
+Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic feedback_dac
+
+* first flip-flop of the decimator's domain
+Xcapture captured captured_n clk_logic bit_logic capture_reset vdd_logic 0 sg13g2_dfrbp_1
+
+* Tight truncation control: with the default trtol the solver stalls at the clock source's corners.
+* A 10 pS junction shunt in place of the default 1 pS stops the stall that the extracted DAC core
+* brought back at fast_hot. It carries at most 36 pA a junction, against the 0.3 uA input.
+.option trtol=1 gmin=1e-11

@@ -9,9 +9,15 @@ electrode sat below Vref. In lock the average DAC current equals the Faradaic cu
 bitstream density is Iin / (Q fs), with Q of about 0.98 nC and a full scale of about 1 uA.
 
 The DAC is a self-biased weak-inversion PTAT source that is switched fully off between pulses.
-Every pulse restarts the core from zero through its start-up device, which keeps the source's
-flicker noise out of the 1 Hz band, and cascodes in the core and the output keep the pulse
-charge independent of the 3.3 V rail. All analog and hv logic uses sg13_hv devices on 3.0 V to
+Every pulse restarts the core from zero through its start-up device. Power cycling is meant to
+reset the charge trapped at the oxide interface, which is behind the devices' flicker noise, so
+that less of it reaches the 1 Hz band. The reference paper (A low-power all-MOS delta-sigma ADC
+for the potentiostatic biasing and amperometric read-out of electrochemical sensors) describes
+the technique in Section IV and reports about 3 dB less flicker noise power on its own chip in
+Section VI. Nothing in this project measures that benefit, because ngspice's devices are silent
+in transient, so every noise figure here is a .noise estimate of the continuously biased core
+and takes no credit for power cycling. Cascodes in the core and the output keep the pulse charge independent of the
+3.3 V rail. All analog and hv logic uses sg13_hv devices on 3.0 V to
 3.6 V and 0 C to 70 C. An hv down-shifter passes the bit and an inverted clock to the 1.2 V
 domain for a sinc2 decimator, which is not built yet.
 
