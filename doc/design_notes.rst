@@ -193,6 +193,13 @@ Enable gate margin
    chain the retimer bench reports 10 enable glitches and a negative gate margin, which is the
    check that the chain guards.
 
+Negative clock-to-q delay
+   ``retimer_bench.clk_to_q_ns`` reads -0.46 ns at tt and -0.14 ns at slow_cold, in the old
+   control-language measure and the new Python one alike. It is taken at half the supply on both
+   sides, and the retimer's own clock inverters switch before the 50 ns bench edge reaches that
+   level, so q crosses first. No row reads the figure, and a limit on it would need a threshold
+   that follows the inverters.
+
 Whole loop
 ----------
 

@@ -72,15 +72,17 @@ specification was eased. The last column names the bench or row that now covers 
      - The noise budget is split, 0.15 nA for the DAC and 0.12 nA for the comparator, which
        needs 10 um2 or more per input device.
      - ``comparator_noise.density_uv`` at every corner, row ``comparator_noise_density`` (at
-       most 15 uV/sqrt(Hz) at 1 Hz). The project's row ``model.sndr_total_db`` comes with the
-       model (listed in signoff/pending).
+       most 15 uV/sqrt(Hz) at 1 Hz): 7.65 to 8.41 uV/sqrt(Hz) in ``signoff run`` in CI on
+       2026-12-23, schematic. The project's row ``model.sndr_total_db`` comes with the model
+       (listed in signoff/pending).
    * - R8
      - The pulse-current spread had no mismatch term. A small core pair leaves about 15% of
        parts outside the window at each extreme corner.
      - medium
      - The pair is sized for a current sigma under 1.5%.
      - Row ``pulse_current_mismatch``: 30 samples of ``dac_pulse.current_ua`` at tt,
-       slow_cold and fast_hot, every sample within 1.4 to 2.6 uA, on the extracted core.
+       slow_cold and fast_hot, every sample within 1.4 to 2.6 uA, on the extracted core. In
+       ``signoff run`` in CI on 2026-12-23 the samples spanned 1.57 to 2.46 uA.
    * - R9
      - The settling window had no end, so a whole pulse would report its own turn-off, and
        "final" was undefined.

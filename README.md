@@ -66,37 +66,65 @@ domain for a sinc2 decimator, which is not built yet.
 
 | Block | File | Function |
 |---|---|---|
-| dac_core | circuits/dac_core.spice | PTAT core (NMOS pair 1:8 in weak inversion, rppd resistor, PMOS mirror), NMOS and wide-swing PMOS cascodes, start-up device, cascoded output mirror, off switches |
+| dac_core | circuits/dac_core.spice, layout/dac_core.py | PTAT core (NMOS pair 1:8 in weak inversion, rppd resistor, PMOS mirror), NMOS and wide-swing PMOS cascodes, start-up device, cascoded output mirror, off switches |
 | comparator | circuits/comparator.spice | PMOS-input StrongARM that resets while clk is high and decides at the falling edge, NOR SR latch that holds through the reset |
 | retimer | circuits/retimer.spice | static master-slave flip-flop on the rising edge with asynchronous clear, delayed clock, RTZ gate en = q AND delayed clk |
 | level_down | circuits/level_down.spice | hv inverters on vdd_logic for the bit and the inverted clock |
 | top level | circuits/feedback_dac.spice | connects the four blocks, included by the whole-loop benches |
 
+## Layout
+
+The DAC core is drawn by layout/dac_core.py, a short KLayout Python script that places the
+kit's PCells and wires them with straight segments. The 1:8 pair is a common-centroid 3 by 3
+array of four-finger devices (12 um by 2 um fingers) with the unit device XM1 in its centre,
+ringed by dummies and a ptap guard ring. The PMOS mirror and output devices share one interdigitated row with dummies
+at its ends, and the five 23.2 um rppd runs lie side by side between two dummy runs. The other
+blocks are not drawn yet and are simulated from their schematics with estimated wire loads.
+
+![DAC core layout](doc/dac_core_layout.png)
+
+The picture is generated from the GDS by layout/plot_layout.py (`make doc/dac_core_layout.png`).
+
+| Item | Value |
+|---|---|
+| Cell size | 125.5 um by 92.3 um (11,585 um2) |
+| Extracted wiring capacitance | 370 fF |
+| DRC (kit's KLayout deck) | 0 errors, density and antenna rules not run |
+| LVS | 35 devices and 5 ports match |
+
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet),
-from `signoff run signoff/feedback_dac.toml` on 2026-12-22. Nothing here is extracted.
+The figures below come from `signoff run` on signoff/feedback_dac.toml and signoff/dac_core.toml
+in CI on a clean clone, 2026-12-23. The DAC rows (pulse current, charge shifts, settling,
+power-up, noise) and the whole loop simulate the extracted DAC core. The comparator, retimer
+and down-shifter are simulated from their schematics with estimated wire loads.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Pulse current (dac_pulse.current_ua) | 1.4 to 2.6 uA | 1.90 | 1.58 | 2.40 |
-| Pulse charge shift, 3.0 V to 3.6 V (dac_supply.charge_shift_pct) | < 1% | 0.082 | 0.126 | 0.056 |
-| Pulse charge shift, 100 mV 1 MHz ripple (dac_ripple.charge_shift_pct) | < 1% | 0.0029 | 0.0046 | 0.0054 |
-| Settling to 1% after enable (dac_enable.settle_us) | <= 20 us | 5.42 | 6.47 | 4.80 |
-| Enable overshoot (dac_enable.overshoot_pct) | <= 10% | 0.0 | 0.0 | 0.0 |
+| Pulse current, extracted (dac_pulse.current_ua) | 1.4 to 2.6 uA | 1.93 | 1.60 | 2.43 |
+| Pulse current, 30 mismatch samples, extracted | every sample 1.4 to 2.6 uA | 1.89 to 1.95 | 1.57 to 1.62 | 2.39 to 2.46 |
+| Pulse charge shift, 3.0 V to 3.6 V (dac_supply.charge_shift_pct) | < 1% | 0.083 | 0.123 | 0.058 |
+| Pulse charge shift, 100 mV 1 MHz ripple, worst of four phases (dac_ripple.charge_shift_pct) | < 1% | 0.0066 | 0.0110 | 0.0057 |
+| Settling to 1% after enable (dac_enable.settle_us) | <= 20 us | 5.50 | 6.54 | 4.83 |
+| Enable overshoot (dac_enable.overshoot_pct) | <= 10% | 0.26 | 0.14 | 0.15 |
 | Current error after a supply ramp (dac_powerup.current_error_pct) | <= 1% | 0.0 | 0.0 | 0.0 |
-| Comparator offset sigma, 30 samples (comparator_offset.offset_mv) | < 5 mV | 1.82 |  |  |
-| Bitstream density at 0.3 uA (loop.density) | 0.255 to 0.345 at tt | 0.320 | 0.383 | 0.258 |
-| Electrode error over 128 cycles (loop.electrode_error_mv) | <= 10 mV | 2.30 | 1.72 | 3.12 |
+| DAC output noise at 1 Hz, .noise estimate (dac_noise.density_pa) | <= 150 pA/sqrt(Hz) | 77.8 | 68.8 | 90.9 |
+| DAC output noise, rms over 1/64 Hz to 1 Hz (dac_noise.rms_pa) | | 171 | 151 | 201 |
+| Comparator offset sigma, 30 samples (comparator_offset.offset_mv) | < 5 mV | 1.81 | 1.74 | 2.00 |
+| Comparator input noise at 1 Hz, .noise estimate (comparator_noise.density_uv) | <= 15 uV/sqrt(Hz) | 7.96 | 7.65 | 8.41 |
+| Bitstream density at 0.3 uA (loop.density) | 0.255 to 0.345 at tt | 0.313 | 0.383 | 0.250 |
+| Electrode error over 128 cycles (loop.electrode_error_mv) | <= 10 mV | 2.35 | 1.80 | 3.18 |
 | Down-shifter capture errors (loop.shifter_errors) | 0 | 0 | 0 | 0 |
-| Supply current at 0.9 of full scale (loop_full.idd_ua) | < 6 uA at tt | 1.78 |  |  |
+| Supply current at 0.9 of full scale (loop_full.idd_ua) | < 6 uA at tt | 1.81 |  |  |
 | Decision moves during the clk-high reset (quantizer_hold.hold_errors) | 0 | 0 | 0 | 0 |
-| Highest en before the first decision (loop_powerup.early_enable_v) | <= 0.3 V | 0.082 | 0.097 | 0.061 |
+| Highest en before the first decision (loop_powerup.early_enable_v) | <= 0.3 V | 0.101 | 0.125 | 0.071 |
 
 The density row is held at tt only. At the other corners the density follows the corner's own
-pulse charge, as it must, and is printed for reference. The SNDR, dead-zone, idle-tone and
+pulse charge, as it must, and is printed for reference. The noise figures are .noise estimates
+of continuously biased circuits (see above on power cycling). The same rows at the crossings of
+the specification's ranges are in doc/crossings.rst. The SNDR, dead-zone, idle-tone and
 agreement rows need the Python model, and the decimator rows need the decimator, so they are
-open in signoff/pending, as are the layout of the DAC core and its extracted figures.
+open in signoff/pending.
 
 ## Running it
 
@@ -105,9 +133,13 @@ The whole loop at the typical corner, printing the bitstream density and the ele
     make loop
 
 Another corner is `make loop CORNER=slow_cold`. The tests (unit tests of the measurement
-scripts, then `signoff run` on every configuration in signoff/, then the open items):
+scripts, the DAC core's GDS, then `signoff run` on every configuration in signoff/, then the
+open items):
 
     make test
+
+The DAC core's GDS alone is `make layout` (build/gds/dac_core.gds). Each block's shortest bench
+at the crossings of the specification's ranges, which CI does not run, is `make crossings`.
 
 ## Tools
 
@@ -116,8 +148,11 @@ command, which runs every bench at the corners of the locked limits and judges e
 Only a run whose last line reads SIGNOFF PASS is signed off. Until then `signoff run` ends in
 SIGNOFF OPEN, and signoff/pending lists every row that is not met or not built, with its reason.
 Python 3 runs the measurement scripts in benches/ and needs nothing beyond the standard library.
+The layout script and the picture need KLayout's Python module (`klayout`), taken from
+`$PYTHON_EXE` when it is set and from `python3` otherwise.
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan before design, and what covers each
 - doc/design_notes.rst: failures met during design, with cause and fix
+- doc/crossings.rst: the crossing runs, with their command, date and table
