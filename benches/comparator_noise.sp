@@ -16,9 +16,13 @@ Vreference reference 0 1.0
 Rreference reference inn 10k
 Creference inn 0 100p
 
+* comparator and its next stage
 Xcomparator vdd 0 clk inp inn d d_n comparator
+Xretimer vdd 0 clk vdd d q en en_n retimer
 Cw_d d 0 5f ; est. wire load
 Cw_dn d_n 0 5f ; est. wire load
+Cen en 0 40f ; DAC switch gates
+Cen_n en_n 0 40f ; DAC switch gates
 
 * pair drains held balanced
 * A clocked latch has no steady operating point, so the noise is taken at a quasi-static one. In a
