@@ -45,7 +45,8 @@ Csensor solution inp 0.32u
 * comparator and its next stage
 Xcomparator vdd 0 clk inp inn d d_n comparator
 Xretimer vdd 0 clk reset_n d q en en_n retimer
-Xshifter vdd_logic 0 q clk bit_logic clk_logic level_down
+Xshifter vdd_logic 0 q clk reset_n bit_logic clk_logic reset_logic_n level_down
+Xreset_tree reset_tree reset_logic_n vdd_logic 0 sg13g2_buf_1
 Cw_d d 0 5f ; est. wire load
 Cw_dn d_n 0 5f ; est. wire load
 Cen en 0 40f ; DAC switch gates

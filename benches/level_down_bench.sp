@@ -26,9 +26,17 @@ cbit bit 0 20f    ; wire from the retimer
 * flip-flop reset on the 1.2 V domain, released after 10 us
 vreset rstb 0 pwl(0 0 10u 0 10.05u {vdd_logic})
 
-* device under test and the decimator's first flip-flop
-xdown vl 0 bit clk bit_logic clk_logic level_down
+* hv reset, low until after the second edge and again from cycle 9 to 12
+* Releases and assertions fall a quarter period away from the clock edges.
+vreset_n reset_src 0 pwl(0 0 {2.25*period} 0 {2.25*period+50n} {vdd} {9.25*period} {vdd}
++ {9.25*period+50n} 0 {12.75*period} 0 {12.75*period+50n} {vdd})
+rreset reset_src reset_n 1k
+creset reset_n 0 20f    ; wire from the reset driver
+
+* device under test, the decimator's first flip-flop and a register held by the shifted reset
+xdown vl 0 bit clk reset_n bit_logic clk_logic reset_logic_n level_down
 xff qf qf_n clk_logic bit_logic rstb vl 0 sg13g2_dfrbp_1
+xheld held held_n clk_logic vl reset_logic_n vl 0 sg13g2_dfrbp_1
 
 * Tight truncation control: with the default trtol the solver stalls at source breakpoints here.
 .option method=gear reltol=1e-4 trtol=1
@@ -36,10 +44,10 @@ xff qf qf_n clk_logic bit_logic rstb vl 0 sg13g2_dfrbp_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(bit) v(bit_logic) v(clk_logic) v(qf)
+save v(clk) v(bit) v(bit_logic) v(clk_logic) v(qf) v(reset_n) v(reset_logic_n) v(held)
 tran 10n $&tstop 0 5u
 let captured = v(qf)
-wrdata level_down.txt clk bit clk_logic bit_logic captured
+wrdata level_down.txt clk bit clk_logic bit_logic captured reset_n reset_logic_n held
 .endc
 
 .end

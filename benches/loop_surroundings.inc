@@ -17,9 +17,10 @@ Rct electrode solution 500k
 Cdl electrode solution 0.32u
 Iin electrode solution {iin}
 
-Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic feedback_dac
+Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic reset_logic_n feedback_dac
 
-* first flip-flop of the decimator's domain
+* first flip-flop and reset buffer of the decimator's domain
+Xreset_tree reset_tree reset_logic_n vdd_logic 0 sg13g2_buf_1
 Xcapture captured captured_n clk_logic bit_logic capture_reset vdd_logic 0 sg13g2_dfrbp_1
 
 * Tight truncation control: with the default trtol the solver stalls at the clock source's corners.

@@ -9,6 +9,7 @@ from waveform import (  # noqa: E402
     loop_figures,
     quantizer_figures,
     read_wrdata,
+    reset_figures,
     retimer_figures,
     ripple_figures,
     search_offset,
@@ -60,7 +61,10 @@ def retimer(record):
 
 
 def level_down(record):
-    return shifter_figures(record, setting("SIGNOFF_VDD"), setting("SIGNOFF_VDD_LOGIC"), SHIFTER_CYCLES)
+    supply, logic_supply = setting("SIGNOFF_VDD"), setting("SIGNOFF_VDD_LOGIC")
+    figures = shifter_figures(record, supply, logic_supply, SHIFTER_CYCLES)
+    figures.update(reset_figures(record, supply, logic_supply))
+    return figures
 
 
 MEASURES = {"loop": loop, "quantizer": quantizer, "offset": offset, "enable": enable, "ripple": ripple,

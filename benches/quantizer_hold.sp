@@ -27,7 +27,8 @@ Xcomparator vdd 0 clk electrode vref d d_n comparator
 Xretimer vdd 0 clk reset_n d q en en_n retimer
 Xdac vdd 0 en en_n dac_out dac_core
 Vdac_out dac_out 0 1.0
-Xshifter vdd_logic 0 q clk bit_logic clk_logic level_down
+Xshifter vdd_logic 0 q clk reset_n bit_logic clk_logic reset_logic_n level_down
+Xreset_tree reset_tree reset_logic_n vdd_logic 0 sg13g2_buf_1
 Vcapture_reset capture_reset_source 0 pwl(0 0 50u 0 50.1u {vdd_logic})
 Rcapture_reset capture_reset_source capture_reset 1k
 Xcapture captured captured_n clk_logic bit_logic capture_reset vdd_logic 0 sg13g2_dfrbp_1

@@ -31,7 +31,8 @@ creset reset_n 0 20f    ; wire from the reset driver
 
 * device under test and its loads
 xret vdd 0 clk reset_n d q en en_n retimer
-xdown vl 0 q clk bit_logic clk_logic level_down
+xdown vl 0 q clk reset_n bit_logic clk_logic reset_logic_n level_down
+xreset_tree reset_tree reset_logic_n vl 0 sg13g2_buf_1
 cen en 0 40f
 cen_n en_n 0 40f
 

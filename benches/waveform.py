@@ -448,6 +448,56 @@ def shifter_figures(columns, supply, logic_supply, expected_cycles, guard=1e-6, 
             "edge_ns": max(transitions)}
 
 
+def reset_figures(columns, supply, logic_supply, guard=1e-6, span=5e-6, settle=20e-6):
+    """Level errors and delay of the down-shifter's reset channel.
+
+    The record is cut into windows at every reset_n edge. From settle after a window opens to
+    guard before it closes, reset_logic_n must stand at the level of reset_n, the register that it clears
+    (held, with its D input high) must stay low while reset_n is low, and it must be high at the
+    close of a window with reset_n high, because a clk_logic edge has set it by then. The delay
+    runs from reset_n crossing half of the supply to reset_logic_n crossing half of the logic
+    supply, inside a window from guard before to span after each reset_n edge.
+    """
+    require(columns, ("time", "reset_n", "reset_logic_n", "held", "clk_logic"))
+    time = columns["time"]
+    half, logic_half = supply / 2, logic_supply / 2
+    resets = edges(time, columns["reset_n"], half)
+    if len(resets) < 2:
+        raise WaveformError(f"{len(resets)} reset_n edges in the record, expected a release and an assertion")
+
+    outputs = edges(time, columns["reset_logic_n"], logic_half)
+    clock_rises = crossings(time, columns["clk_logic"], logic_half, True)
+    delays = []
+    for edge in resets:
+        moved = within(outputs, edge - guard, edge + span)
+        delays.append(1e9 * (moved[0] - edge) if len(moved) == 1 else LATE_NS)
+
+    errors = 0
+    bounds = [time[0]] + resets + [time[-1] + guard]
+    for start, closes in zip(bounds, bounds[1:]):
+        opens, stop = start + settle, closes - guard
+        if opens >= stop:
+            raise WaveformError(f"reset_n window from {start} s to {stop} s is shorter than the settling time")
+        released = steady(time, columns["reset_n"], opens, stop, half)
+        if released is None:
+            raise WaveformError(f"reset_n moves inside its window from {start} s to {stop} s")
+
+        # shifted level
+        if steady(time, columns["reset_logic_n"], opens, stop, logic_half) is not released:
+            errors += 1
+
+        # register cleared, or set again by the clock
+        if released:
+            if not within(clock_rises, opens, stop):
+                raise WaveformError(f"no clk_logic rise while reset_n is high from {start} s to {stop} s")
+            if sample(time, columns["held"], stop) <= logic_half:
+                errors += 1
+        elif steady(time, columns["held"], opens, stop, logic_half) is not False:
+            errors += 1
+
+    return {"reset_errors": errors, "reset_delay_ns": max(delays)}
+
+
 def search_offset(columns, supply, resolution, rail=0.2):
     """Input-referred offset from the trials of a threshold search, in mV.
 

@@ -1,6 +1,6 @@
 * Down-shifter to the 1.2 V decimator
 
-.subckt level_down vdd_logic vss bit clk bit_logic clk_logic
+.subckt level_down vdd_logic vss bit clk reset_n bit_logic clk_logic reset_logic_n
 * Junction areas and perimeters come from the kit model (w, ng); none are given here.
 * The input stages run on vdd_logic with up to 3.6 V on their gates, which the hv oxide takes. An input
 * above vdd_logic only turns the PMOS harder off, so no static current flows.
@@ -23,4 +23,12 @@ Cw4 clk_p vss 3f                                                        ; est. w
 XM9 clk_logic clk_p vss vss sg13_hv_nmos w=1u l=0.45u ng=1              ; doubled for the decimator clock input
 XM10 clk_logic clk_p vdd_logic vdd_logic sg13_hv_pmos w=4u l=0.45u ng=1 ; four times the NMOS to match at 1.08 V
 Cw5 clk_logic vss 5f                                                    ; est. wire load
+
+* reset path, two stages
+XM11 reset_b reset_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1           ; small: sees the full 3 V input as drive
+XM12 reset_b reset_n vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 ; only 1.08 V of drive at slow_cold, about 12 uA
+Cw6 reset_b vss 3f                                                      ; est. wire load
+XM13 reset_logic_n reset_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1       ; doubled for the decimator's reset buffer tree
+XM14 reset_logic_n reset_b vdd_logic vdd_logic sg13_hv_pmos w=4u l=0.45u ng=1 ; four times the NMOS to match at 1.08 V
+Cw7 reset_logic_n vss 5f                                                ; est. wire load
 .ends

@@ -12,7 +12,7 @@ from unittest import mock
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import post  # noqa: E402
-from waveform import WaveformError, read_wrdata, retimer_figures, shifter_figures  # noqa: E402
+from waveform import WaveformError, read_wrdata, reset_figures, retimer_figures, shifter_figures  # noqa: E402
 
 PERIOD = 1 / 1024
 HALF = PERIOD / 2
@@ -218,12 +218,13 @@ SHIFTER_BITS = [1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1, 0]
 
 
 def shifter_record(clk_fall=4 * NS, clk_rise=6 * NS, bit_delays=None, bit_edges=None, flipped=(),
-                   stop=16.75 * PERIOD, bits=SHIFTER_BITS):
+                   stop=16.75 * PERIOD, bits=SHIFTER_BITS, reset=None):
     """Down-shifter record with the kit flip-flop's output behind it.
 
     clk_logic falls clk_fall after clk rises and rises clk_rise after clk falls (midpoints), with
     3 ns and 2.5 ns edges. bit_logic follows the bit with the delay and edge of bit_delays and
     bit_edges for that cycle (3 ns and 2 ns otherwise). flipped cycles are captured wrongly.
+    reset holds the settings of the reset channel (see reset_waves).
     """
     delays, transitions = dict(bit_delays or {}), dict(bit_edges or {})
     rises = [HALF + index * PERIOD for index in range(SHIFTER_CYCLES)]
@@ -243,7 +244,32 @@ def shifter_record(clk_fall=4 * NS, clk_rise=6 * NS, bit_delays=None, bit_edges=
         held, latched = bits[index], value
     waves = {"clk": clock(rises, SUPPLY), "clk_logic": clk_logic, "bit": bit, "bit_logic": bit_logic,
              "captured": captured}
+    waves.update(reset_waves(**(reset or {})))
     return sampled(waves, stop)
+
+
+RESET_EDGES = (2.25, 9.25, 12.75)
+
+
+def reset_waves(delays=None, stuck=(), uncleared=False, unset=False):
+    """Reset channel of the down-shifter: reset_n low at the start and edges at RESET_EDGES periods.
+
+    reset_logic_n follows each edge with the delay of delays (20 ns otherwise) and a 2 ns edge,
+    except the edges in stuck. The register behind it is set at the first clk_logic rise after a
+    release, unless unset, and cleared 30 ns after an assertion, unless uncleared.
+    """
+    delays = dict(delays or {})
+    reset_n, reset_logic_n, held = Wave(0.0), Wave(0.0), Wave(0.0)
+    for index, cycles in enumerate(RESET_EDGES):
+        at, released = cycles * PERIOD, index % 2 == 0
+        reset_n.move(at, EDGE, SUPPLY * released)
+        if index not in stuck:
+            reset_logic_n.move(at + EDGE / 2 + delays.get(index, 20 * NS) - NS, 2 * NS, LOGIC * released)
+        if released and not unset:
+            held.move((int(cycles) + 1) * PERIOD + 20 * NS, NS, LOGIC)
+        elif not released and not uncleared:
+            held.move(at + 30 * NS, NS, 0.0)
+    return {"reset_n": reset_n, "reset_logic_n": reset_logic_n, "held": held}
 
 
 def shifter(columns):
@@ -300,6 +326,51 @@ class ShifterFigures(unittest.TestCase):
             shifter(read_wrdata(os.path.join(HERE, "cases", "level_down_garbled.txt")))
 
 
+def shifter_reset(columns):
+    return reset_figures(columns, SUPPLY, LOGIC)
+
+
+class ShifterResetFigures(unittest.TestCase):
+    def test_clean_record(self):
+        print("shifter reset: clean record")
+        figures = shifter_reset(shifter_record())
+        self.assertEqual(figures["reset_errors"], 0)
+        self.assertAlmostEqual(figures["reset_delay_ns"], 20.0, places=3)
+
+    def test_slowest_edge_in_either_order(self):
+        print("shifter reset: worst delay in both orders")
+        for first, last in ((55 * NS, 8 * NS), (8 * NS, 55 * NS)):
+            figures = shifter_reset(shifter_record(reset={"delays": {0: first, 2: last}}))
+            self.assertAlmostEqual(figures["reset_delay_ns"], 55.0, places=3)
+            self.assertEqual(figures["reset_errors"], 0)
+
+    def test_stuck_output(self):
+        print("shifter reset: output that misses the second release")
+        figures = shifter_reset(shifter_record(reset={"stuck": (2,)}))
+        self.assertEqual(figures["reset_errors"], 1)
+        self.assertGreater(figures["reset_delay_ns"], 1e6)
+
+    def test_register_not_cleared(self):
+        print("shifter reset: register left set during reset")
+        self.assertEqual(shifter_reset(shifter_record(reset={"uncleared": True}))["reset_errors"], 1)
+
+    def test_register_never_set(self):
+        print("shifter reset: register never set after a release")
+        self.assertEqual(shifter_reset(shifter_record(reset={"unset": True}))["reset_errors"], 2)
+
+    def test_missing_column_fails(self):
+        print("shifter reset: missing column")
+        columns = shifter_record()
+        del columns["held"]
+        with self.assertRaises(WaveformError):
+            shifter_reset(columns)
+
+    def test_reset_without_edges_fails(self):
+        print("shifter reset: record with one reset edge")
+        with self.assertRaises(WaveformError):
+            shifter_reset(shifter_record(stop=5 * PERIOD))
+
+
 def run_post(measure, columns):
     """Write columns as the bench's record and run the post script on it."""
     environment = {"SIGNOFF_VDD": str(SUPPLY), "SIGNOFF_VDD_LOGIC": str(LOGIC)}
@@ -332,6 +403,8 @@ class PostEntries(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertEqual(figures["shifter_errors"], 1)
         self.assertAlmostEqual(figures["clk_delay_ns"], 6.0, places=3)
+        self.assertEqual(figures["reset_errors"], 0)
+        self.assertAlmostEqual(figures["reset_delay_ns"], 20.0, places=3)
 
     def test_short_records_fail(self):
         print("post: records cut short")
