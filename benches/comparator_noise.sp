@@ -71,6 +71,11 @@ if (length(frequency) ne 31) or (abs(start_hz - 1) > 1e-6) or not (density_uv > 
   quit 1
 end
 print density_uv gm_us
+
+* spectrum for the model
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_noise.txt inoise_spectrum
 .endc
 
 .end

@@ -56,6 +56,11 @@ if (last ne 96) or (abs(stop_hz - 1) > 1e-6) or not (density_pa > 0) or not (rms
   quit 1
 end
 print density_pa rms_pa
+
+* spectrum for the model
+set wr_singlescale
+set wr_vecnames
+wrdata dac_noise.txt onoise_spectrum
 .endc
 
 .end

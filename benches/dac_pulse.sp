@@ -13,7 +13,7 @@ Vout out 0 1.0
 Xdac vdd 0 en en_n out dac_core
 
 .control
-save i(vout)
+save i(vout) v(en)
 tran 50n 500u 0 200n
 
 * mean from 100 us after enable to the end of the pulse
@@ -21,6 +21,13 @@ let iout = -1
 meas tran iout avg i(vout) from=110u to=498u
 let current_ua = iout*1e6
 print current_ua
+
+* waveform for the model
+set wr_singlescale
+set wr_vecnames
+let enable = v(en)
+let current = i(vout)
+wrdata dac_pulse.txt enable current
 .endc
 
 .end

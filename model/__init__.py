@@ -1,0 +1,1 @@
+"""Delta-sigma loop model"""

@@ -1,0 +1,62 @@
+"""Agreement bench: bitstream density of the model against the loop on transistors"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import circuit  # noqa: E402
+from model.figures import FS_HZ, short_run  # noqa: E402
+from model.modulator import Loop, LoopError  # noqa: E402
+from model.pulse import Cell, PulseError  # noqa: E402
+from waveform import WaveformError, loop_figures, read_wrdata  # noqa: E402
+
+INPUT_FS = 0.3
+SETTLE_CYCLES = 16
+COUNT_CYCLES = 128
+PERIOD = 1 / FS_HZ
+
+# The loop bench counts the bits that the capture flip-flop takes in the cycles opened by the clk
+# rises from SETTLE_CYCLES periods on. The clock first rises 100 us in, so those bits are the
+# decisions from number SETTLE_CYCLES - 1 on, counting the first decision as 0.
+MODEL_SKIP = SETTLE_CYCLES - 1
+
+
+def main():
+    try:
+        corner = circuit.Corner()
+
+        # pulse and offset at the corner
+        pulse = circuit.simulate_pulse(corner)
+        offset = circuit.simulate_offset(corner)
+        full_scale = Loop.of_cell(pulse, FS_HZ, Cell(), offset).full_scale
+        current = INPUT_FS * full_scale
+
+        # whole loop on transistors at 30% of the corner's full scale
+        circuit.run_deck(corner, "benches/loop.sp", "loop", ["loop.txt"],
+                         replace={".param iin=0.3u": f".param iin={current:.6e}"})
+        columns = read_wrdata(os.path.join(corner.folder, "loop.txt"))
+        transistors = loop_figures(columns, corner.vdd, corner.vdd_logic, SETTLE_CYCLES * PERIOD, COUNT_CYCLES)
+
+        # the model over the same decisions
+        print(f"agreement: running the loop model at {corner.name}", flush=True)
+        model = short_run(pulse, current, MODEL_SKIP, COUNT_CYCLES, offset)
+    except (circuit.CircuitError, WaveformError, PulseError, LoopError, ValueError) as error:
+        print(f"agreement bench: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "density_error": abs(model - transistors["density"]),
+        "density_model": model,
+        "density_transistors": transistors["density"],
+        "input_ua": 1e6 * current,
+        "full_scale_ua": 1e6 * full_scale,
+        "offset_mv": 1e3 * offset,
+        "electrode_error_mv": transistors["electrode_error_mv"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+"""Model bench: the corner's pulse and noise, then the loop model"""
+
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import circuit, noise  # noqa: E402
+from model.figures import figures  # noqa: E402
+from model.modulator import LoopError  # noqa: E402
+from model.pulse import PulseError  # noqa: E402
+from model.spectrum import SpectrumError  # noqa: E402
+from model.transfer import TransferError  # noqa: E402
+
+FAILURES = (circuit.CircuitError, noise.NoiseError, PulseError, LoopError, SpectrumError, TransferError,
+            ValueError)
+
+
+def main():
+    started = time.time()
+    try:
+        corner = circuit.Corner()
+
+        # circuit inputs at the corner
+        pulse = circuit.simulate_pulse(corner)
+        dac_noise = circuit.simulate_noise(corner, "benches/dac_noise.sp", "dac_noise")
+        threshold_noise = circuit.simulate_noise(corner, "benches/comparator_noise.sp", "comparator_noise")
+        offset = circuit.simulate_offset(corner)
+
+        # loop model
+        print(f"model: running the loop model at {corner.name}", flush=True)
+        results = figures(pulse, offset, dac_noise, threshold_noise)
+    except FAILURES as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    results["offset_mv"] = 1e3 * offset
+    results["dac_noise_1hz_pa"] = 1e12 * noise.psd(dac_noise, 1.0) ** 0.5
+    results["dac_noise_exponent"] = dac_noise.exponent
+    results["comparator_noise_1hz_uv"] = 1e6 * noise.psd(threshold_noise, 1.0) ** 0.5
+    results["comparator_noise_exponent"] = threshold_noise.exponent
+    window = results.pop("window")
+    print(f"model: record of {results['record_cycles']} cycles, {window} window, {time.time() - started:.0f} s")
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

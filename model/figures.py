@@ -1,0 +1,110 @@
+"""Model figures of the modulator"""
+
+import numpy as np
+
+from model.modulator import Loop, short_density
+from model.pulse import Cell
+from model.spectrum import largest_tone, sndr
+from model.transfer import COUNT_CYCLES, dc_transfer, dead_zone, flat_steps, widest_flat_step
+
+FS_HZ = 1024
+OSR16_HZ = 32
+BAND_HZ = 1.0
+SIGNAL_HZ = 0.125
+RECORD_CYCLES = 2**18
+SEED = 1
+
+# plateaus of the noise-free transfer whose edges are searched for idle tones
+TONE_DENSITIES = (1 / 4, 1 / 3, 1 / 2, 2 / 3, 3 / 4)
+TONE_POINTS = 8
+
+
+def figures(pulse, offset_v, dac_noise, threshold_noise, fs=FS_HZ, cell=None, input_scale=None, seed=SEED):
+    """Figures of the loop with the given pulse, comparator offset and noise spectra.
+
+    The input is input_scale / 2 + input_scale / 4 sin(2 pi 0.125 t), with input_scale the
+    loop's own full scale unless given.
+    """
+    if dac_noise is None or threshold_noise is None:
+        raise ValueError("the figures need both the DAC and the comparator noise spectra")
+    cell = cell or Cell()
+    loop = Loop.of_cell(pulse, fs, cell, offset_v)
+    scale = loop.full_scale if input_scale is None else input_scale
+
+    # sine input with DAC noise, then with the comparator noise as well
+    skip = loop.settle_cycles()
+    cycles = skip + RECORD_CYCLES
+    drive = loop.sine_drive(scale / 2, scale / 4, SIGNAL_HZ, cycles)
+    errors = loop.dac_errors(dac_noise, cycles, seed)
+    thresholds = loop.threshold_noise(threshold_noise, cycles, seed + 1)
+    _, bits = loop.run_series(drive, errors=errors, keep_bits=True)
+    plain = sndr(bits[skip:], fs, SIGNAL_HZ, BAND_HZ)
+    _, bits = loop.run_series(drive, errors=errors, thresholds=thresholds, keep_bits=True)
+    total = sndr(bits[skip:], fs, SIGNAL_HZ, BAND_HZ)
+
+    # noise-free transfer at OSR 512 and OSR 16
+    fractions, ones = dc_transfer(loop)
+    zone = widest_flat_step(fractions, ones)
+    zone_osr16 = dead_zone(pulse, OSR16_HZ, cell, offset_v)
+
+    # idle tones beside the plateau edges
+    inputs = tone_inputs(fractions, ones)
+    tones_plain = idle_tones(loop, inputs, None, seed)
+    tones_dithered = idle_tones(loop, inputs, dac_noise, seed)
+
+    return {
+        "sndr_db": plain["sndr_db"],
+        "sndr_total_db": total["sndr_db"],
+        "input_peak_fs": 0.75 * scale / loop.full_scale,
+        "record_cycles": plain["record_cycles"],
+        "window": plain["window"],
+        "deadzone_osr16_pct": zone_osr16["width_pct"],
+        "deadzone_osr512_pct": zone["width_pct"],
+        "idle_tone_plain_dbfs": max(tone["tone_dbfs"] for tone in tones_plain),
+        "idle_tone_dithered_dbfs": max(tone["tone_dbfs"] for tone in tones_dithered),
+        "fs_hz": fs,
+        "full_scale_ua": 1e6 * loop.full_scale,
+        "pulse_charge_nc": 1e9 * loop.charge,
+    }
+
+
+def tone_inputs(fractions, ones, densities=TONE_DENSITIES, points=TONE_POINTS):
+    """DC inputs, as fractions of full scale, across the input step beyond each plateau edge.
+
+    The leak locks the loop onto a plateau at every rational density. Close outside the
+    plateau of p/q the pattern slips once in many cycles, which puts its tones in the band,
+    so inputs are spread over the first input step on either side of the plateau.
+    """
+    firsts, lasts = flat_steps(fractions, ones)
+    step = fractions[1] - fractions[0]
+    offsets = step * np.arange(1, points + 1) / points
+    inputs = []
+    for density in densities:
+        target = density * COUNT_CYCLES
+        nearest = int(np.argmin(np.abs(ones[firsts] - target) - 1e-9 * (lasts - firsts)))
+        inputs.extend(fractions[firsts[nearest]] - offsets[::-1])
+        inputs.extend(fractions[lasts[nearest]] + offsets)
+    return np.clip(inputs, 0.0, 1.0)
+
+
+def idle_tones(loop, inputs, dac_noise, seed=SEED):
+    """Largest in-band tone of a 2^18 cycle record at each DC input (a fraction of full scale).
+
+    Every input sees the same DAC noise series.
+    """
+    skip = loop.settle_cycles()
+    cycles = skip + RECORD_CYCLES
+    errors = loop.dac_errors(dac_noise, cycles, seed)
+    _, bits = loop.run_inputs(np.asarray(inputs) * loop.full_scale, cycles, errors=errors, keep_bits=True)
+    found = []
+    for index, fraction in enumerate(inputs):
+        tone = largest_tone(bits[skip:, index], 1 / loop.period, 1.0, BAND_HZ)
+        tone["input_fs"] = float(fraction)
+        found.append(tone)
+    return found
+
+
+def short_run(pulse, current, skip, count, offset_v=0.0, fs=FS_HZ, cell=None):
+    """Noise-free density over count cycles after skip cycles from v = 0 at a constant input."""
+    loop = Loop.of_cell(pulse, fs, cell or Cell(), offset_v)
+    return short_density(loop, current, skip, count)
