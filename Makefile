@@ -1,18 +1,27 @@
 # Feedback DAC and quantizer
 
 SIGNOFF ?= signoff
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop unit layout test signoff clean
+.PHONY: loop unit venv layout test signoff clean
+
+# numpy for the model and its tests, from the package registry
+venv: $(PYTHON)
+
+$(PYTHON): model/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r model/requirements.txt
+	touch $@
 
 # whole loop on transistors at one corner
 loop:
 	$(SIGNOFF) sim signoff/feedback_dac.toml loop --corner $(CORNER)
 
-unit:
+unit: venv
 	$(PYTHON) tests/run_tests.py
 
 # drawn DAC core
@@ -45,8 +54,16 @@ clean:
 CROSSING_BENCHES := dac_pulse dac_supply dac_enable quantizer_hold retimer_bench level_down_bench
 CROSSING_CORNERS := ss_cold_low_r,ff_hot_low_vdd,ff_hot_high_r
 
-.PHONY: crossings
+.PHONY: crossings long_run
 crossings: layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
+
+# loop through the down-shifter and the decimator in d_cosim, 2080 cycles at tt, outside CI
+build/cosim/decimator_cosim: tb/decimator_cosim.sv rtl/decimator.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+long_run: build/cosim/decimator_cosim layout
+	$(SIGNOFF) sim long_run/long_run.toml long_run --corner tt --samples 0 --out build/long_run
