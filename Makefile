@@ -67,3 +67,13 @@ build/cosim/decimator_cosim: tb/decimator_cosim.sv rtl/decimator.sv
 
 long_run: build/cosim/decimator_cosim layout
 	$(SIGNOFF) sim long_run/long_run.toml long_run --corner tt --samples 0 --out build/long_run
+
+# datasheet plots from fresh runs, outside CI
+.PHONY: plots rows
+plots: venv layout
+	$(VENV)/bin/pip install --quiet -r doc/plot-requirements.txt
+	$(PYTHON) doc/plots.py
+
+# datasheet table of rows from the last signoff run of every configuration
+rows:
+	python3 doc/rows_table.py --run "$(RUN)"
