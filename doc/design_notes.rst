@@ -244,8 +244,76 @@ Stall on the extracted core at fast_hot
    without it. The stall still moves with the netlist, so a change to any block calls for the
    nine runs again.
 
+Stall in loop_full at fast_hot after the reset channel
+   With the down-shifter's reset channel and its buffer load added, ``loop_full`` at fast_hot
+   stopped at 4.006 ms, at the start of a rising clk edge, while the eight other loop runs went
+   through. CI holds the supply-current row at tt only, so that run is not part of it. Two
+   changes each ran it through (a 100 pS ``gmin`` and a 10 pS ``gshunt``), and a switch to
+   trapezoidal integration moved the stall to 26.0 ms. The loop benches keep their settings,
+   because every run that CI makes goes through with them.
+
 Run time
    About 500 time points are spent on each clock edge and, with a 1 us maximum step, one a
    microsecond between edges. The loop at tt took 11 minutes for 146 cycles. A 5 us maximum
    step keeps the edges resolved and cuts the run to about 8 minutes. ngspice's smallest step
    scales with the maximum step, so a larger maximum step made the stalls more frequent.
+
+Long run through the decimator
+------------------------------
+
+Two rising edges for every clock edge
+   In d_cosim the decimator's phase counter moved by two at each clk_logic edge. The XSPICE
+   analog-to-digital bridges had a band between two thresholds in which they output an unknown
+   state, and Icarus takes both 0 to x and x to 1 as rising edges. The bridges now have a
+   single threshold at half of their supply.
+
+Reset never seen by the decimator
+   With reset_n released before the first decision, the decimator's word stayed unknown. The
+   bridge's low level at time zero reaches Icarus as no event, so the asynchronous reset never
+   fired, and its first clock edge came after the release. The long run now releases reset_n
+   after the second rising clk edge, so the decimator takes a clk_logic edge in reset, as a
+   register held low by its reset pin would.
+
+Stall with the later release
+   Releasing reset_n at 1.32 ms stopped the long run at 7.91 ms with 'timestep too small', as
+   in the loop benches. A release at 1.2 ms ran through.
+
+Decimator flow
+--------------
+
+Core too small for the placer
+   A 110 um core stopped global placement at 128% utilisation, because synthesis gave about
+   900 cells and 13,400 um2. Mapping for area (the clock is 1024 Hz) gives 11,400 um2, and a
+   160 um core inside a 200 um die places at about 51%.
+
+Clock root over the fanout limit
+   With 100 um between clock buffers the root drove all 16 leaf buffers, over the cells' fanout
+   limit of 8. At 50 um the tree gets a level between them, and no net exceeds a fanout of 8 at
+   either corner.
+
+Empty route reports
+   A clean route leaves the detailed-route DRC report and the antenna report as empty files,
+   which cannot tell a clean route from a lost report. The flow script reads the counts from
+   the routing log instead, and fails when they are missing.
+
+Model
+-----
+
+Model bench without the kit's models
+   The first model bench wrote its own ``.spiceinit`` (one thread) into its run folder. ngspice
+   read that file in place of the start-up file that signoff points it to, so the kit's compiled
+   PSP models were not loaded and the pulse deck stopped at its first device. The bench now
+   relies on signoff's start-up file, which already sets one thread.
+
+SNDR above the linear estimate
+   The model gives 67.6 dB at tt with the DAC noise, against about 65 dB from a linear
+   estimate. With a white quantisation error the cell's leak (a = 0.9939 a clock) leaves about
+   85 pA in the band, but the simulated bitstream carries 56.6 pA there, because its error is not
+   white. The DAC's share, about 45 pA, agrees with the estimate. The comparator's noise reaches
+   the input through the leak, as its voltage over Rct, and lowers the figure by about 1 dB.
+
+Dead zone at OSR 16 wider than (1 - a) / (1 + a)
+   A discrete-time loop with leak a = 0.8226 a clock has a widest step of 9.72%, and the
+   model's own test gives that. The cell gives 10.2% at 32 Hz, because the return-to-zero pulse
+   falls in the second half of each period, so the leak acts on it for only part of the period.
+

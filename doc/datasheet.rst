@@ -1,0 +1,213 @@
+Feedback DAC and quantizer
+==========================
+
+This IP is the feedback current DAC and the quantizer of a first-order continuous-time
+delta-sigma potentiostat in IHP SG13G2. You connect it to the working electrode of an
+electrochemical cell, and the cell's own charge-transfer resistance Rct and double-layer
+capacitance Cdl (500 kOhm and 0.32 uF in the reference sensor, tau = 0.16 s) become the loop
+filter. Once per 1024 Hz clock a StrongARM comparator compares the electrode with Vref. When the
+electrode is below Vref, the DAC sources a 2 uA pulse into it for the clk-high half of the next
+period. In lock the average DAC current equals the Faradaic current Iin, so the density of ones
+in the bitstream is Iin / (Q fs), where Q is the charge of one pulse (about 0.94 nC at tt) and
+Q fs is the full scale (about 0.96 uA at tt). A sinc2 decimator on the 1.2 V supply turns the
+bitstream into a 19-bit word at 2 Hz.
+
+The DAC is a self-biased weak-inversion PTAT current source that is switched fully off between
+pulses and restarts from zero through its start-up device at every pulse. Cascodes in the core
+and in the output keep the pulse charge independent of the 3.3 V rail, and return-to-zero gating
+makes every pulse the same whatever the previous bit was. Every analog block and the hv logic
+use sg13_hv devices.
+
+.. code-block:: text
+
+            vdd (3.0-3.6 V)                                  vdd_logic (1.2 V)
+      clk --+--------------+-------------+                        |
+            |              |             |                        |
+       +----v-----+  d +---v----+ en +---v-----+  q     +---------v--+ bit_logic     +-----------+
+       |comparator+--->|retimer +--->|dac_core |  ----->|level_down  +-------------->| decimator |-> word[18:0]
+       |StrongARM |    |DFF, RTZ|    |PTAT core| clk -->| bit, clk,  +-clk_logic---->| sinc2/512 |-> valid
+       |+ SR latch|    |  gate  |    |+ output |reset_n>| reset_n    +-reset_logic_n>|           |
+       +-^----^---+    +---^----+    +----+----+        +------------+               +-----------+
+         |    |            +- reset_n     | 2 uA pulses
+         |    +- vref (1.0 V)             v
+         +------------------------- electrode --+-- Rct --+-- solution
+                                                +-- Cdl --+
+                                                +-- Iin --+
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 14 56
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+     - supply of the analog blocks and the hv logic
+   * - vdd_logic
+     - supply
+     - 1.08 to 1.32 V
+     - output stage of the down-shifter and the decimator
+   * - clk
+     - input
+     - vdd
+     - 1024 Hz, 50% duty, parked low when stopped
+   * - reset_n
+     - input
+     - vdd
+     - asynchronous clear of the retimer, so the DAC stays off until the first real decision
+   * - vref
+     - input
+     - 1.0 V
+     - comparator reference, expected through 10 kOhm with 100 pF to vss
+   * - electrode
+     - inout
+     - about 1.0 V
+     - DAC output and comparator input
+   * - bit_logic
+     - output
+     - vdd_logic
+     - retimed bit for the decimator
+   * - clk_logic
+     - output
+     - vdd_logic
+     - inverted clock, so the decimator samples at the falling edge of clk
+   * - reset_logic_n
+     - output
+     - vdd_logic
+     - reset_n shifted down, for the decimator's rst_n
+   * - word[18:0]
+     - output
+     - vdd_logic
+     - decimator word, the number of ones weighted by the sinc2 window, 0 to 262,144
+   * - valid
+     - output
+     - vdd_logic
+     - one clk_logic cycle high when a settled word is in word
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Logic supply vdd_logic
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Clock
+     -
+     - 1024
+     -
+     - Hz
+   * - Input current Iin
+     - 0
+     -
+     - Q fs
+     - uA
+
+Operation
+---------
+
+The comparator resets while clk is high and decides at the falling edge. Its NOR latch holds the
+decision through the next reset, and the retimer takes it at the rising edge. The DAC pulse
+starts when a delayed copy of clk rises after that edge and lasts until clk falls, so it ends at
+the next decision. While reset_n is low, or whenever clk is low, the DAC is off, so a stopped or
+parked clock never holds it on.
+
+The full scale follows the corner's own pulse charge. It is about 0.80 uA at the slow corner
+(ss, 3.0 V, 0 C) and 1.21 uA at the fast corner (ff, 3.6 V, 70 C), so you calibrate the
+conversion gain once per part, for example with a known current.
+
+The decimator samples bit_logic at each rising edge of clk_logic. It integrates twice and
+differentiates twice at every 512th sample, so a constant density d gives a settled word of
+d times 262,144. Its rst_n is reset_n shifted down by the down-shifter, so both domains leave
+reset in the same clock cycle. The first word after the release covers only 512 samples of the
+loop and is not flagged. valid is first high after 1024 samples and then every 512 samples, for
+one clk_logic cycle each time.
+
+Performance
+-----------
+
+The table holds every row of the specification and the project's own rows. Figures marked
+"extracted" simulate the drawn DAC core with its extracted capacitances, with the other blocks
+from their schematics. "model" figures come from the Python loop model of the modulator, fed at
+each corner with the pulse, the .noise spectra and the comparator offset simulated at that
+corner. Every noise figure is a .noise estimate of the continuously biased circuit and takes no
+credit for power cycling, because ngspice's devices are silent in transient.
+
+.. include:: rows.rst
+
+Curves
+------
+
+The curves are generated by doc/plots.py (``make plots``), which runs the benches and the model
+itself.
+
+.. figure:: pulse_enable.png
+
+   DAC output current after enable at the three corners, extracted core, output held at
+   1.0 V (dac_pulse bench).
+
+.. figure:: pulse_mismatch.png
+
+   Pulse current of 30 mismatch samples at each corner, extracted core, with the 1.4 uA to
+   2.6 uA window.
+
+.. figure:: dac_noise.png
+
+   DAC output current noise from .noise of the enabled, extracted core.
+
+.. figure:: model_spectrum.png
+
+   Model output spectrum at tt with a half-scale 0.125 Hz input, 2^18 cycles, Hann window.
+
+.. figure:: dc_transfer.png
+
+   Noise-free DC transfer of the model at OSR 16 (32 Hz clock) and OSR 512, as density less
+   input. The flat steps are the dead zones of the leaky loop. At 32 Hz each pulse moves the
+   electrode by about 100 mV, so the mean electrode voltage, and with it the current through
+   Rct, follows the input, which gives the sloping gain error.
+
+Layout
+------
+
+The DAC core is drawn by layout/dac_core.py from the kit's PCells. The 1:8 pair is a
+common-centroid array with dummies and a guard ring, the PMOS mirror and output devices share
+one interdigitated row with end dummies, and the five resistor runs lie between two dummy runs.
+The cell is 125.5 um by 92.3 um. The other blocks are not drawn yet.
+
+.. figure:: dac_core_layout.png
+
+   DAC core layout, generated from the GDS by layout/plot_layout.py.
+
+Limitations
+-----------
+
+- Only the DAC core is drawn. The comparator, retimer and down-shifter are simulated from their
+  schematics with estimated wire loads.
+- The decimator passes the stock OpenROAD flow on its own. It is not yet placed beside the
+  analog blocks.
+- The conversion gain is untrimmed. It lies about 17% below its typical value at the slow corner
+  and 26% above it at the fast corner, as the PTAT current does.
