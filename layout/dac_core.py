@@ -42,6 +42,12 @@ def vwire(metal, x, y1, y2, width=WIDTH):
     rect(METAL[metal], x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
 
+def inset(low, high, margin):
+    """The span from low to high less margin at each end, kept at the Metal1 minimum width."""
+    middle, half = (low + high) / 2, max((high - low) / 2 - margin, 0.08)
+    return middle - half, middle + half
+
+
 def via(level, x, y):
     """One cut from metal level to level + 1, with its landing pads."""
     if level == 5:
@@ -245,7 +251,8 @@ def run_end(run, end):
 
 # PMOS block in one NWell
 MIRROR_X, MIRROR_TOP, MIRROR_DX = 70.0, 90.0, 6.6
-CASCODE_TOP = MIRROR_TOP - 23.68
+MIRROR_W, MIRROR_L = 5, 22
+CASCODE_TOP = MIRROR_TOP - MIRROR_L - 1.68
 SWITCH_Y = CASCODE_TOP - 6.32
 PCAS_Y = CASCODE_TOP - 3.3
 rect("NWell", 68.2, SWITCH_Y - 3.2, 115.8, MIRROR_TOP + 2.7)
@@ -259,7 +266,7 @@ CASCODE_ROW = ["dummy", "XM12A", "XM7", "XM8", "XM12B", "dummy"]
 mirror, cascode = {}, {}
 for slot, (upper, lower) in enumerate(zip(MIRROR_ROW, CASCODE_ROW)):
     x = MIRROR_X + slot * MIRROR_DX
-    device = Mos("pmosHV", x, MIRROR_TOP, 5, 22, rotation=270)
+    device = Mos("pmosHV", x, MIRROR_TOP, MIRROR_W, MIRROR_L, rotation=270)
     device.gate_pad()
     mirror[slot if upper == "dummy" else upper] = device
     device = Mos("pmosHV", x, CASCODE_TOP, 3, 2, rotation=270)
@@ -298,9 +305,10 @@ label(1, "vss", ring_left + 1.0, ring_bottom + 0.5)
 
 # join vdd ties, sources and capacitor plate
 rect("Metal1", 68.6, SWITCH_Y - 2.4, 69.2, MIRROR_TOP + 1.9)
+tie_left, tie_right = inset(0, MIRROR_W, 0.5)
 for slot in range(6):
     x = MIRROR_X + slot * MIRROR_DX
-    rect("Metal1", x + 0.5, MIRROR_TOP - 0.23, x + 4.5, MIRROR_TOP + 1.2)
+    rect("Metal1", x + tie_left, MIRROR_TOP - 0.23, x + tie_right, MIRROR_TOP + 1.2)
 for device in (XM17, XM18, XM13, XM16, XM10):
     x, _ = device.strip_point(0)
     rect("Metal1", x - 0.08, SWITCH_Y - 1.7, x + 0.08, SWITCH_Y + 0.1)
@@ -312,29 +320,33 @@ label(1, "vdd", 70.0, MIRROR_TOP + 1.5)
 # tie end dummies to vdd
 for slot in (0, 5):
     upper, lower = mirror[slot], cascode[slot]
-    upper.rect("Metal1", 0.07, 4.4, 0.6, 5.62)
-    upper.rect("Metal1", 22.0, 4.4, 22.61, 5.62)
+    upper.rect("Metal1", 0.07, MIRROR_W - 0.6, 0.6, MIRROR_W + 0.62)
+    upper.rect("Metal1", MIRROR_L, MIRROR_W - 0.6, MIRROR_L + 0.61, MIRROR_W + 0.62)
     lower.rect("Metal1", 0.07, 2.4, 2.61, 3.62)
 
 # join mirror drains to cascode sources
+# Keep each strap within the narrower of the mirror device and the 3 um cascode below it.
+join_left, join_right = inset(0, min(MIRROR_W, 3), 0.3)
 for slot in range(6):
     x = MIRROR_X + slot * MIRROR_DX
-    rect("Metal1", x + 0.3, CASCODE_TOP - 0.23, x + 2.7, MIRROR_TOP - 22.45)
+    rect("Metal1", x + join_left, CASCODE_TOP - 0.23, x + join_right, MIRROR_TOP - MIRROR_L - 0.45)
 
 # join XM11A and XM11B drains
-link_y = CASCODE_TOP + 0.5
+link_x, link_y = (join_left + join_right) / 2, CASCODE_TOP + 0.5
 for slot in (1, 4):
-    via(1, MIRROR_X + slot * MIRROR_DX + 1.5, link_y)
-hwire(2, MIRROR_X + MIRROR_DX + 1.5, MIRROR_X + 4 * MIRROR_DX + 1.5, link_y)
+    via(1, MIRROR_X + slot * MIRROR_DX + link_x, link_y)
+hwire(2, MIRROR_X + MIRROR_DX + link_x, MIRROR_X + 4 * MIRROR_DX + link_x, link_y)
 
 # pbias gate bus
+# Space the vias 3.9 um apart along each gate bar, as many as its length holds.
+gate_vias = int((MIRROR_L - 1.32) / 3.9) + 1
 for name in ("XM11A", "XM5", "XM6", "XM11B"):
     device = mirror[name]
-    gx, _ = device.at(0, 5.46)
-    for n in range(6):
-        via(1, *device.at(1.5 + n * 3.9, 5.46))
-    vwire(2, gx, MIRROR_TOP - 21.0, MIRROR_TOP + 0.4)
-hwire(2, mirror["XM11A"].at(0, 5.46)[0], mirror["XM11B"].at(0, 5.46)[0], MIRROR_TOP + 0.4)
+    gx, _ = device.gate_point()
+    for n in range(gate_vias):
+        via(1, *device.at(1.5 + n * 3.9, MIRROR_W + 0.46))
+    vwire(2, gx, MIRROR_TOP - 1.5 - (gate_vias - 1) * 3.9, MIRROR_TOP + 0.4)
+hwire(2, mirror["XM11A"].gate_point()[0], mirror["XM11B"].gate_point()[0], MIRROR_TOP + 0.4)
 pbias_x = MIRROR_X + 3 * MIRROR_DX - 0.6
 via(2, pbias_x, MIRROR_TOP + 0.4)
 drop("pbias", pbias_x, MIRROR_TOP + 0.4)
