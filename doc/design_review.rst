@@ -31,7 +31,9 @@ specification was eased. The last column names the bench or row that now covers 
      - Full scale is the corner's own pulse charge times the clock rate. The supply-current
        bench measures the pulse charge of a second DAC in the same deck and sets Iin to 0.9 of
        that full scale. The model's sine follows the same rule.
-     - ``loop_full.idd_ua``; ``model.sndr_db`` at slow_cold once the model is built.
+     - ``loop_full.idd_ua``; ``model.sndr_db`` at slow_cold, where the model bench prints the
+       input peak as a fraction of the corner's own full scale (``model.input_peak_fs``, 0.75)
+       and the full scale itself (0.796 uA).
    * - R3
      - With the pair's bulk at vss the voltage across R is Ut ln 8, not n Ut ln 8. An R sized
        with the slope factor gives about 1.44 uA at tt and 1.1 uA at slow_cold.
@@ -54,8 +56,8 @@ specification was eased. The last column names the bench or row that now covers 
      - medium
      - The loop bench loads bit_logic and clk_logic with the kit's flip-flop and counts the
        cycles where its captured bit differs from q.
-     - Row ``loop_shifter_errors`` (at most 0) at every corner. The long run through the
-       decimator waits for the decimator.
+     - Row ``loop_shifter_errors`` (at most 0) at every corner. ``make long_run``: the loop on
+       transistors through the down-shifter and the decimator in d_cosim at tt (doc/long_run.rst).
    * - R6
      - Without a reset the retimer can power up with q set. With the clock parked high, en
        follows q and the DAC runs continuously, driving the electrode towards 1.9 V.
@@ -73,8 +75,9 @@ specification was eased. The last column names the bench or row that now covers 
        needs 10 um2 or more per input device.
      - ``comparator_noise.density_uv`` at every corner, row ``comparator_noise_density`` (at
        most 15 uV/sqrt(Hz) at 1 Hz): 7.65 to 8.41 uV/sqrt(Hz) in ``signoff run`` in CI on
-       2026-12-23, schematic. The project's row ``model.sndr_total_db`` comes with the model
-       (listed in signoff/pending).
+       2026-12-23, schematic. The project's row ``model_sndr_total`` (``model.sndr_total_db`` at
+       least 58 dB at every corner) adds the comparator's fitted .noise spectrum as threshold
+       noise in the model.
    * - R8
      - The pulse-current spread had no mismatch term. A small core pair leaves about 15% of
        parts outside the window at each extreme corner.
@@ -108,9 +111,10 @@ specification was eased. The last column names the bench or row that now covers 
      - high
      - Each transfer point is the long-run density after at least 10 tau, over at least 2^16
        cycles, with input steps of at most 0.01% of full scale.
-     - Planned: model tests (no leak gives no step wider than the input step, a discrete-time
-       leak a gives (1 - a) / (1 + a)) and ``model.deadzone_osr16_pct``,
-       ``model.deadzone_osr512_pct`` (listed in signoff/pending).
+     - Model tests in tests/test_model_transfer.py and tests/test_model_loop.py (no leak gives no
+       step wider than the input step, a discrete-time leak a = 0.8226 gives 9.72% against
+       (1 - a) / (1 + a) = 9.735%), and rows ``model_dead_zone_osr16`` and
+       ``model_dead_zone_osr512`` at every corner.
    * - R12
      - The decimator's rst_n has no source in the 1.2 V domain. A logic reset released before
        reset_n lets the first word integrate about 600 zeros from the held loop, so it reads a
@@ -119,8 +123,9 @@ specification was eased. The last column names the bench or row that now covers 
      - medium
      - level_down gets a reset channel that drives the decimator's rst_n, valid stays low for
        the first frame after that release, and the long run lasts at least 2048 cycles.
-     - Planned: the level_down bench with the reset channel at every corner, the decimator
-       bench's first-frame case and the long run (listed in signoff/pending).
+     - Rows ``shifter_reset_errors`` and ``shifter_reset_delay`` from the level_down bench at
+       every corner, the decimator bench's first-frame case (row ``decimator_bench_failures``),
+       and ``make long_run`` over 2080 cycles (doc/long_run.rst).
    * - R13
      - The planned model fault could not fail a model row. A 22 um to 2.2 um slip in the output
        mirror's length multiplies the mirror ratio by 10 and fails the pulse current instead,
@@ -128,8 +133,11 @@ specification was eased. The last column names the bench or row that now covers 
      - medium
      - The DAC slip is chosen by its ``dac_noise`` result: at least 350 pA/sqrt(Hz) at 1 Hz with
        the pulse current still in its window.
-     - Planned: the fault ``fault_output_mirror_length``, failing ``model_sndr`` at some corner
-       (listed in signoff/pending).
+     - The fault ``mirror_decade_slip``: the PMOS mirror devices drawn a decade smaller in W and
+       L, in the schematic and the layout script, which keeps the pulse current and raises the
+       DAC noise to 466 to 650 pA/sqrt(Hz) at 1 Hz. ``model.sndr_db`` falls to 53.5 to 54.3 dB
+       at the three corners, with DRC clean and LVS matching (signoff sim on the patched,
+       extracted core, 2026-12-23).
    * - R14
      - Once the DAC core is drawn, its benches simulate the extracted layout. A fault that
        patches only the schematic either leaves the simulated netlist as it was or breaks the
@@ -137,8 +145,9 @@ specification was eased. The last column names the bench or row that now covers 
      - medium
      - A fault in the drawn core patches the schematic and layout/dac_core.py together, and its
        ``build`` rebuilds the layout, so LVS still matches and the named row fails.
-     - The faults check with ``lost_cascode_bias`` (failing ``supply_charge_shift``) and the
-       layout fault ``shorted_resistor_run`` (failing ``pulse_current_extracted``).
+     - The faults check with ``lost_cascode_bias`` (failing ``supply_charge_shift``),
+       ``mirror_decade_slip`` (failing ``model_sndr``) and the layout fault
+       ``shorted_resistor_run`` (failing ``pulse_current_extracted``).
    * - D1
      - After reset the decimator's combs hold zero, so the first word of a constant density
        of 0.5 reads 65,536 where the settled word is 131,072. If valid pulses for that word, a
@@ -147,8 +156,9 @@ specification was eased. The last column names the bench or row that now covers 
      - medium
      - valid is a one-cycle strobe for settled words only, and stays low for the first
        512-sample frame after reset.
-     - Open: the decimator and its self-checking bench, which must check this case (listed in
-       signoff/pending).
+     - The ``first_frame`` case of tb/decimator_tb.sv (row ``decimator_bench_failures``), which
+       checks that valid stays low through the first frame and first rises after 1024 samples,
+       for one cycle, and the valid column of the long run.
 
 Crossing runs
 -------------

@@ -18,18 +18,21 @@ Section VI. Nothing in this project measures that benefit, because ngspice's dev
 in transient, so every noise figure here is a .noise estimate of the continuously biased core
 and takes no credit for power cycling. Cascodes in the core and the output keep the pulse charge independent of the
 3.3 V rail. All analog and hv logic uses sg13_hv devices on 3.0 V to
-3.6 V and 0 C to 70 C. An hv down-shifter passes the bit and an inverted clock to the 1.2 V
-domain for a sinc2 decimator, which is not built yet.
+3.6 V and 0 C to 70 C. An hv down-shifter passes the bit, an inverted clock and the reset to the
+1.2 V domain, where a sinc2 decimator in SystemVerilog divides by 512 to give a 19-bit word at
+2 Hz. A Python model of the loop, fed at each corner with the simulated pulse, noise and offset,
+carries the SNDR, dead-zone and idle-tone figures that no transistor run can reach. The user guide
+with every figure is doc/datasheet.rst.
 
 ```
         vdd (3.0-3.6 V)                                  vdd_logic (1.2 V)
   clk --+--------------+-------------+                        |
         |              |             |                        |
-   +----v-----+  d +---v----+ en +---v-----+  q     +---------v--+ bit_logic +------------+
-   |comparator+--->|retimer +--->|dac_core |  ----->|level_down  +---------->| decimator  |
-   |StrongARM |    |DFF, RTZ|    |PTAT core|        |(bit, clk)  +clk_logic->| (not built)|
-   |+ SR latch|    |  gate  |    |+ output |        +------------+           +------------+
-   +-^----^---+    +--------+    +----+----+
+   +----v-----+  d +---v----+ en +---v-----+  q     +---------v--+ bit_logic     +-----------+
+   |comparator+--->|retimer +--->|dac_core |  ----->|level_down  +-------------->| decimator |-> word[18:0]
+   |StrongARM |    |DFF, RTZ|    |PTAT core| clk -->| bit, clk,  +-clk_logic---->| sinc2/512 |-> valid
+   |+ SR latch|    |  gate  |    |+ output |reset_n>| reset_n    +-reset_logic_n>|           |
+   +-^----^---+    +--------+    +----+----+        +------------+               +-----------+
      |    | vref (1.0 V)              | 2 uA pulses
      |    +--- reference              v
      +------------------------- electrode --+-- Rct 500k --+-- solution = Vref
@@ -61,6 +64,9 @@ domain for a sinc2 decimator, which is not built yet.
 | electrode | inout | about 1.0 V | DAC output and comparator input |
 | bit_logic | output | vdd_logic | retimed bit for the decimator |
 | clk_logic | output | vdd_logic | inverted clock, so the decimator samples at the falling edge of clk |
+| reset_logic_n | output | vdd_logic | reset_n shifted down, drives the decimator's rst_n so both domains leave reset together |
+| word[18:0] | output | vdd_logic | decimator word, a constant density d reads d times 262,144 |
+| valid | output | vdd_logic | one clk_logic cycle high for each settled word, low for the first frame after reset |
 
 ## Blocks
 
@@ -69,8 +75,10 @@ domain for a sinc2 decimator, which is not built yet.
 | dac_core | circuits/dac_core.spice, layout/dac_core.py | PTAT core (NMOS pair 1:8 in weak inversion, rppd resistor, PMOS mirror), NMOS and wide-swing PMOS cascodes, start-up device, cascoded output mirror, off switches |
 | comparator | circuits/comparator.spice | PMOS-input StrongARM that resets while clk is high and decides at the falling edge, NOR SR latch that holds through the reset |
 | retimer | circuits/retimer.spice | static master-slave flip-flop on the rising edge with asynchronous clear, delayed clock, RTZ gate en = q AND delayed clk |
-| level_down | circuits/level_down.spice | hv inverters on vdd_logic for the bit and the inverted clock |
-| top level | circuits/feedback_dac.spice | connects the four blocks, included by the whole-loop benches |
+| level_down | circuits/level_down.spice | hv inverters on vdd_logic for the bit, the inverted clock and the reset |
+| decimator | rtl/decimator.sv, flow/ | sinc2 by 512 on clk_logic: two 19-bit integrators, a 9-bit phase counter, two combs at 2 Hz; stock OpenROAD flow on sg13g2_stdcell |
+| top level | circuits/feedback_dac.spice | connects the four analog blocks, included by the whole-loop benches |
+| model | model/ | Python model of the loop: the cell integrated exactly between decisions, the simulated pulse, DAC noise from .noise, the comparator's offset and .noise as threshold |
 
 ## Layout
 
@@ -132,14 +140,21 @@ The whole loop at the typical corner, printing the bitstream density and the ele
 
     make loop
 
-Another corner is `make loop CORNER=slow_cold`. The tests (unit tests of the measurement
-scripts, the DAC core's GDS, then `signoff run` on every configuration in signoff/, then the
-open items):
+Another corner is `make loop CORNER=slow_cold`. The tests (unit tests of the measurement scripts,
+the model and the datasheet tools in build/venv, the DAC core's GDS, then `signoff run` on every
+configuration in signoff/, then the open items):
 
     make test
 
-The DAC core's GDS alone is `make layout` (build/gds/dac_core.gds). Each block's shortest bench
-at the crossings of the specification's ranges, which CI does not run, is `make crossings`.
+The DAC core's GDS alone is `make layout` (build/gds/dac_core.gds). Some runs are too long for
+CI and are make targets whose results are recorded in doc/:
+
+| Target | Run | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.rst |
+| `make long_run` | the loop on transistors through the down-shifter and the decimator in d_cosim, 2080 cycles at tt | doc/long_run.rst |
+| `make plots` | the datasheet's curves, from fresh bench runs and the model | doc/*.png |
+| `make rows RUN="..."` | the datasheet's table of rows from the last `signoff run` of each configuration | doc/rows.rst |
 
 ## Tools
 
@@ -147,12 +162,18 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT` and the `si
 command, which runs every bench at the corners of the locked limits and judges each figure.
 Only a run whose last line reads SIGNOFF PASS is signed off. Until then `signoff run` ends in
 SIGNOFF OPEN, and signoff/pending lists every row that is not met or not built, with its reason.
-Python 3 runs the measurement scripts in benches/ and needs nothing beyond the standard library.
+Python 3 runs the measurement scripts in benches/ with the standard library alone. The model
+needs numpy, which `make venv` installs from the package registry into build/venv (pinned in
+model/requirements.txt), and the plots need matplotlib in the same venv (doc/plot-requirements.txt).
 The layout script and the picture need KLayout's Python module (`klayout`), taken from
-`$PYTHON_EXE` when it is set and from `python3` otherwise.
+`$PYTHON_EXE` when it is set and from `python3` otherwise. The decimator needs Icarus Verilog
+(`iverilog`, `vvp`), Yosys with read_slang, and OpenROAD-flow-scripts at `$FLOW_HOME` with its
+ihp-sg13g2 platform. The long run needs ngspice's d_cosim with Icarus (ivlng).
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan before design, and what covers each
 - doc/design_notes.rst: failures met during design, with cause and fix
+- doc/datasheet.rst: the user guide, with ports, operation, every row at every corner and the curves
 - doc/crossings.rst: the crossing runs, with their command, date and table
+- doc/long_run.rst: the run of the loop through the decimator, with its command, date and result
