@@ -89,6 +89,15 @@ A resistor run short is also an LVS error
    ``shorted_resistor_run`` (the top strap drawn one run too far) is kept, because the row that
    it names also fails: the extracted pulse current reads 3.09 uA at fast_hot.
 
+Two layouts built at once
+   With two planted faults that rebuild the layout, signoff builds both copies at the same
+   time, and one build stopped in the kit's PCell library with 'No such file or directory:
+   /tmp/via_stack_code_pre.py'. The library writes each preprocessed PCell module to a fixed
+   name in the temporary folder and deletes it after loading, so the second build lost the file
+   that the first had just deleted. The layout script now gives the library a temporary folder
+   of its own. Four builds started together gave the same geometry as one (KLayout's layout
+   comparison), and the faults check failed on this before the change.
+
 Benches
 -------
 
@@ -257,6 +266,11 @@ Run time
    microsecond between edges. The loop at tt took 11 minutes for 146 cycles. A 5 us maximum
    step keeps the edges resolved and cuts the run to about 8 minutes. ngspice's smallest step
    scales with the maximum step, so a larger maximum step made the stalls more frequent.
+
+Loop time-out in CI
+   With the agreement bench's three loop runs added to CI, and the long run on the same machine,
+   ``loop`` at slow_cold was still running after its 15-minute time-out and CI failed. The loop
+   benches now have 30 minutes (20 for ``loop_powerup``) and the agreement bench 40.
 
 Long run through the decimator
 ------------------------------

@@ -1,7 +1,9 @@
 # DAC core layout
 
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -9,7 +11,15 @@ import klayout.db as db
 sys.modules["pya"] = db
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401
+# The kit writes each PCell module, preprocessed, to a fixed name in the temporary folder and
+# deletes it again, so two layouts built at once race on that file. Give this run its own folder.
+_PCELL_TMP = tempfile.mkdtemp(prefix="dac_core_pcell_")
+tempfile.tempdir = _PCELL_TMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_PCELL_TMP, ignore_errors=True)
 
 LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
