@@ -14,7 +14,6 @@ Comparator offset by threshold search
 
 * supplies
 Vsupply vdd 0 {vdd}
-Vlogic vdd_logic 0 {vdd_logic}
 
 * clock, high through the operating point, two falling edges a trial
 Vclock clock_source 0 pulse({vdd} 0 {fall} {edge} {edge} {half-edge} {period})
@@ -43,10 +42,14 @@ Rsensor solution inp 500k
 Csensor solution inp 0.32u
 
 * comparator and its next stage
+* The retimer loads d and d_n and acts on the clk edges as in the loop. The down-shifter behind it
+* is drawn as its input gates only: it is isolated from the comparator by the retimer's latch, and
+* without its 14 devices and the reset buffer each trial runs about a quarter faster. The offsets of
+* all 90 samples (30 at each corner) came out the same with and without it.
 Xcomparator vdd 0 clk inp inn d d_n comparator
 Xretimer vdd 0 clk reset_n d q en en_n retimer
-Xshifter vdd_logic 0 q clk reset_n bit_logic clk_logic reset_logic_n level_down
-Xreset_tree reset_tree reset_logic_n vdd_logic 0 sg13g2_buf_1
+Cshifter_q q 0 5f ; down-shifter input gates, about 1.1 um2 of thick gate oxide
+Cshifter_clk clk 0 5f ; down-shifter clock input gates, as on q
 Cw_d d 0 5f ; est. wire load
 Cw_dn d_n 0 5f ; est. wire load
 Cen en 0 40f ; DAC switch gates
@@ -64,25 +67,38 @@ save v(d) v(d_n)
 * Each trial makes a plot of its own and drops it once d and d_n are read.
 setplot new
 set search = $curplot
-let trials = 7
-let level = vector(trials)
-let d = vector(trials)
-let d_n = vector(trials)
+let most_trials = 8
+let level = vector(most_trials)
+let d = vector(most_trials)
+let d_n = vector(most_trials)
 let low = -16m
 let high = 16m
+let low_tried = 0
+let high_tried = 0
+let resolution = 0.25m
+let step = 4m
 let stop_time = fall + period + half - 1u
 let threshold = vsup / 2
 
-* bisect between the ends
+* search between the ends
 * The ends themselves are never tried. A threshold outside them leaves one decision throughout the
-* record, so the measure fails instead of clipping at an end. Only the source is altered between
-* trials, so the sample's mismatch stays as drawn.
+* record, so the measure fails instead of clipping at an end. The first trial is at zero. While the
+* bracket is wider than two steps, the next trial lies one 4 mV step out from its tried end, so a
+* threshold within 4 mV of zero (two sigma) is bracketed to 4 mV in two trials; after that the
+* bracket is halved. Every level stays on the 0.25 mV grid of a bisection between the ends, so
+* the result is the bisection's: 6 trials within 4 mV of zero, 7 within 8 mV and 8 beyond, against
+* 7 for plain bisection. A 10 us maximum step between the clock edges, where the input is still,
+* cuts the run time by about a tenth. Both gave the same offset at all 90 samples.
 let k = 0
-while k < trials
-  let level[k] = (low + high) / 2
-  let next_level = level[k]
+let next_level = 0
+while high - low > resolution * 1.001
+  if k >= most_trials
+    echo error: no bracket of the threshold after $&k trials
+    quit 1
+  end
+  let level[k] = next_level
   alter vsolution dc = 1.0 + next_level
-  tran 1u $&stop_time
+  tran 1u $&stop_time 0 10u
   set run = $curplot
   setplot $search
   let time_run = {$run}.time
@@ -103,14 +119,34 @@ while k < trials
 
   if d[k] > threshold
     let low = level[k]
+    let low_tried = 1
   else
     let high = level[k]
+    let high_tried = 1
   end
   let k = k + 1
+
+  * next level
+  if high - low > 2 * step * 1.001
+    if low_tried
+      let next_level = low + step
+    else
+      let next_level = high - step
+    end
+  else
+    let next_level = (low + high) / 2
+  end
 end
 
 * write the tried levels and decisions
+let trials = k
 let trial = vector(trials)
+let level_tried = level[0,trials - 1]
+let d_tried = d[0,trials - 1]
+let d_n_tried = d_n[0,trials - 1]
+let level = level_tried
+let d = d_tried
+let d_n = d_n_tried
 setscale trial
 wrdata offset.txt level d d_n
 .endc

@@ -52,8 +52,12 @@ def enable(record):
     return settle_figures(record, setting("SIGNOFF_VDD"))
 
 
-def ripple(record):
-    return ripple_figures(record, setting("SIGNOFF_VDD"), RIPPLE_PHASES)
+def ripple(folder):
+    """The ripple bench writes one record a run: ripple_clean.txt and ripple_PHASE.txt."""
+    runs = {"clean": read_wrdata(os.path.join(folder, "ripple_clean.txt"))}
+    for phase in RIPPLE_PHASES:
+        runs[phase] = read_wrdata(os.path.join(folder, f"ripple_{phase}.txt"))
+    return ripple_figures(runs, setting("SIGNOFF_VDD"), RIPPLE_PHASES)
 
 
 def retimer(record):
@@ -67,13 +71,15 @@ def level_down(record):
     return figures
 
 
-MEASURES = {"loop": loop, "quantizer": quantizer, "offset": offset, "enable": enable, "ripple": ripple,
+# Each of these reads the record NAME.txt; ripple reads its folder of runs.
+MEASURES = {"loop": loop, "quantizer": quantizer, "offset": offset, "enable": enable,
             "retimer": retimer, "level_down": level_down}
+FOLDER_MEASURES = {"ripple": ripple}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in MEASURES:
-        print(f"usage: post.py {'|'.join(MEASURES)}", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in {**MEASURES, **FOLDER_MEASURES}:
+        print(f"usage: post.py {'|'.join({**MEASURES, **FOLDER_MEASURES})}", file=sys.stderr)
         return 2
     name = arguments[0]
 
@@ -81,7 +87,10 @@ def main(arguments):
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise WaveformError("bad environment: SIGNOFF_DIR is not set")
-        figures = MEASURES[name](read_wrdata(os.path.join(folder, f"{name}.txt")))
+        if name in FOLDER_MEASURES:
+            figures = FOLDER_MEASURES[name](folder)
+        else:
+            figures = MEASURES[name](read_wrdata(os.path.join(folder, f"{name}.txt")))
     except WaveformError as error:
         print(f"post.py {name}: {error}", file=sys.stderr)
         return 1

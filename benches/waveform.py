@@ -187,30 +187,38 @@ def integral(time, values, start, stop):
     return average(time, values, start, stop) * (stop - start)
 
 
-def ripple_figures(columns, supply, phases, tail=20e-6):
-    """Worst pulse charge shift under supply ripple over its phases, in percent.
-
-    Every output's charge is taken from the start of the enable rise (10% of the supply) to the
-    end of the record, which must reach tail past the fall of the enable, so that the turn-off
-    tail is included. Each phase's output is compared with the clean output.
-    """
-    names = [f"ripple_{phase}" for phase in phases]
-    require(columns, ["time", "enable", "clean"] + names)
-    if not phases:
-        raise WaveformError("no ripple phase to judge")
+def pulse_charge(columns, supply, tail, name):
+    """Charge of the one enable pulse in a record, from the start of the enable rise (10% of the
+    supply) to the end of the record, which must reach tail past the fall of the enable, so that
+    the turn-off tail is included."""
+    require(columns, ["time", "enable", "current"])
     time = columns["time"]
     rises = crossings(time, columns["enable"], 0.1 * supply, True)
     falls = crossings(time, columns["enable"], 0.1 * supply, False)
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
-        raise WaveformError(f"{len(rises)} enable rises and {len(falls)} falls, need one whole pulse")
+        raise WaveformError(f"{name}: {len(rises)} enable rises and {len(falls)} falls, need one whole pulse")
     if time[-1] < falls[0] + tail:
-        raise WaveformError(f"record ends {time[-1] - falls[0]} s after the enable fall, need {tail} s")
-    start, stop = rises[0], time[-1]
+        raise WaveformError(f"{name}: record ends {time[-1] - falls[0]} s after the enable fall, need {tail} s")
+    return integral(time, columns["current"], rises[0], time[-1])
 
-    clean = integral(time, columns["clean"], start, stop)
+
+def ripple_figures(runs, supply, phases, tail=20e-6):
+    """Worst pulse charge shift under supply ripple over its phases, in percent.
+
+    runs holds one record a run: "clean" and one for each phase, each with time, enable and
+    current. Each record's charge is that of its own pulse (pulse_charge), and each phase's charge
+    is compared with the clean charge.
+    """
+    if not phases:
+        raise WaveformError("no ripple phase to judge")
+    missing = [name for name in ["clean"] + list(phases) if name not in runs]
+    if missing:
+        raise WaveformError(f"missing ripple runs: {', '.join(str(name) for name in missing)}")
+    clean = pulse_charge(runs["clean"], supply, tail, "clean")
     if clean <= 0:
         raise WaveformError(f"clean pulse charge {clean} is not positive")
-    shifts = [100 * abs(integral(time, columns[name], start, stop) - clean) / clean for name in names]
+    shifts = [100 * abs(pulse_charge(runs[phase], supply, tail, f"ripple at {phase} degrees") - clean) / clean
+              for phase in phases]
     worst = max(range(len(phases)), key=lambda index: shifts[index])
     return {"charge_shift_pct": shifts[worst], "worst_phase_deg": phases[worst], "charge_nc": 1e9 * clean}
 

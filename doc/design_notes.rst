@@ -331,3 +331,26 @@ Dead zone at OSR 16 wider than (1 - a) / (1 + a)
    model's own test gives that. The cell gives 10.2% at 32 Hz, because the return-to-zero pulse
    falls in the second half of each period, so the leak acts on it for only part of the period.
 
+
+CI run time
+-----------
+
+CI over 30 minutes
+   CI on a clean clone took 2129 s: 1931 s for the ``spec`` check of feedback_dac and 157 s for
+   its planted faults, with the long run on the same 8 cores. Summed over the run folders, the
+   comparator offset took 101 core-minutes (90 samples of 7 two-decision trials, each trial about
+   three clock edges of some 900 time points), the whole loop and the agreement bench 47 and 49
+   (three corners each, 15 to 17 minutes a run under that load), and the ripple bench 21. The
+   loop runs could not start until the 30 typical offset samples had been dealt out.
+
+   - The ripple bench ran five DAC cores in one circuit, so every core took the time points of all
+     four ripple sources. It now runs one core five times, clean and at each phase, and the
+     measure reads one record a run. At tt it took 2.4 minutes against 6.0, and gave 0.0067%
+     (270 degrees) against 0.0066% (90 degrees), with the same pulse charge of 0.937 nC; the
+     phases differ by less than the solver's noise at this size of shift.
+   - The offset search tries zero first and steps 4 mV out from its tried end while its bracket
+     is wider than 8 mV, then bisects. The levels stay on the bisection's 0.25 mV grid, so the
+     result is the same, in 6.03 trials a sample on average against 7. Between the clock edges the
+     time step may reach 10 us. The down-shifter behind the retimer, which the comparator does not
+     see through the retimer's latch, is drawn as its input gates. All 90 offsets were the same
+     as in the CI run before the change, at 31 s a sample against 67.

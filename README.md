@@ -103,9 +103,13 @@ The picture is generated from the GDS by layout/plot_layout.py (`make doc/dac_co
 ## Results
 
 The figures below come from `signoff run` on signoff/feedback_dac.toml and signoff/dac_core.toml
-in CI on a clean clone, 2026-12-23. The DAC rows (pulse current, charge shifts, settling,
-power-up, noise) and the whole loop simulate the extracted DAC core. The comparator, retimer
-and down-shifter are simulated from their schematics with estimated wire loads.
+in CI on a clean clone, 2026-12-23. Each figure's source is marked: *extracted* where the DAC core
+is simulated from its drawn layout with parasitics, *schematic* where the block is simulated from
+its SPICE netlist (the comparator, retimer and down-shifter, with estimated wire loads), *model*
+where the Python model of the modulator gives the figure (fed with the pulse, noise and offset
+simulated at the corner: the DAC core extracted, the comparator from its schematic), and *logic*
+for the decimator's Icarus benches and its OpenROAD flow. The whole loop simulates the
+extracted DAC core with the other blocks from their schematics.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -126,13 +130,27 @@ and down-shifter are simulated from their schematics with estimated wire loads.
 | Supply current at 0.9 of full scale (loop_full.idd_ua) | < 6 uA at tt | 1.81 |  |  |
 | Decision moves during the clk-high reset (quantizer_hold.hold_errors) | 0 | 0 | 0 | 0 |
 | Highest en before the first decision (loop_powerup.early_enable_v) | <= 0.3 V | 0.101 | 0.125 | 0.071 |
+| Down-shifter reset errors (level_down_bench.reset_errors), schematic | 0 | 0 | 0 | 0 |
+| Down-shifter reset delay (level_down_bench.reset_delay_ns), schematic | <= 1000 ns | 20.7 | 23.6 | 18.5 |
+| SNDR, half scale at OSR 512, DAC noise (model.sndr_db), model | >= 58 dB | 67.60 | 67.07 | 67.72 |
+| SNDR with the comparator's noise added (model.sndr_total_db), model | >= 58 dB | 66.80 | 65.73 | 67.47 |
+| Density, model against transistors, 128 cycles at 30% of full scale (agreement.density_error), model and loop | <= 0.02 | 0.0078 | 0.0078 | 0.0078 |
+| Widest dead zone at OSR 16 (model.deadzone_osr16_pct), model | >= 3% | 10.21 | 10.20 | 10.20 |
+| Widest dead zone at OSR 512 (model.deadzone_osr512_pct), model | <= 0.5% | 0.30 | 0.29 | 0.29 |
+| Largest idle tone, no dither (model.idle_tone_plain_dbfs), model | printed, no limit | -54.9 | -54.2 | -57.8 |
+| Largest idle tone with the DAC noise (model.idle_tone_dithered_dbfs), model | printed, no limit | -70.2 | -69.8 | -69.4 |
+| Decimator bench failures (decimator_bench.failures), logic | 0 | 0 | | |
+| Decimator unknown outputs after reset (decimator_bench.reset_unknowns), logic | 0 | 0 | | |
+| Decimator route violations (decimator_flow.route_violations), logic | 0 | 0 | | |
+| Decimator setup / hold slack, slow Liberty corner, 5% derate (decimator_flow), logic | >= 0 ns | 8.28 / 0.401 | | |
+| Decimator setup / hold slack, fast Liberty corner, 5% derate (decimator_flow), logic | >= 0 ns | 9.28 / 0.167 | | |
 
 The density row is held at tt only. At the other corners the density follows the corner's own
 pulse charge, as it must, and is printed for reference. The noise figures are .noise estimates
 of continuously biased circuits (see above on power cycling). The same rows at the crossings of
-the specification's ranges are in doc/crossings.rst. The SNDR, dead-zone, idle-tone and
-agreement rows need the Python model, and the decimator rows need the decimator, so they are
-open in signoff/pending.
+the specification's ranges are in doc/crossings.rst. The decimator's figures are printed in
+the tt column because its benches simulate no analog corner; the flow times its own slow and fast
+Liberty corners. doc/rows.rst, included in the datasheet, lists every row with its limit.
 
 ## Running it
 
