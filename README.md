@@ -116,7 +116,7 @@ extracted DAC core with the other blocks from their schematics.
 | Pulse current, extracted (dac_pulse.current_ua) | 1.4 to 2.6 uA | 1.93 | 1.60 | 2.43 |
 | Pulse current, 30 mismatch samples, extracted | every sample 1.4 to 2.6 uA | 1.89 to 1.95 | 1.57 to 1.62 | 2.39 to 2.46 |
 | Pulse charge shift, 3.0 V to 3.6 V (dac_supply.charge_shift_pct) | < 1% | 0.083 | 0.123 | 0.058 |
-| Pulse charge shift, 100 mV 1 MHz ripple, worst of four phases (dac_ripple.charge_shift_pct) | < 1% | 0.0066 | 0.0110 | 0.0057 |
+| Pulse charge shift, 100 mV 1 MHz ripple, worst of four phases (dac_ripple.charge_shift_pct) | < 1% | 0.0067 | 0.0112 | 0.0055 |
 | Settling to 1% after enable (dac_enable.settle_us) | <= 20 us | 5.50 | 6.54 | 4.83 |
 | Enable overshoot (dac_enable.overshoot_pct) | <= 10% | 0.26 | 0.14 | 0.15 |
 | Current error after a supply ramp (dac_powerup.current_error_pct) | <= 1% | 0.0 | 0.0 | 0.0 |
@@ -163,6 +163,10 @@ the model and the datasheet tools in build/venv, the DAC core's GDS, then `signo
 configuration in signoff/, then the open items):
 
     make test
+
+On a clean clone with an empty HOME, `.ci/run` took 1653 s on 8 cores on 2026-12-23 (`signoff run`
+of feedback_dac 1610 s, of which 1498 s for its specification rows and 111 s for its planted
+faults), with the long run below on the same machine.
 
 The DAC core's GDS alone is `make layout` (build/gds/dac_core.gds). Some runs are too long for
 CI and are make targets whose results are recorded in doc/:
