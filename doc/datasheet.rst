@@ -202,6 +202,14 @@ The cell is 125.5 um by 92.3 um. The other blocks are not drawn yet.
 
    DAC core layout, generated from the GDS by layout/plot_layout.py.
 
+Long run
+--------
+
+The loop on transistors through the down-shifter and the decimator's RTL, over 2080 clock periods
+at tt with 0.3 uA, gave three settled words (82302, 82301, 82301, a density of 0.3140) equal to
+the reference sinc2 of the retimer's bits, no capture error and no failure (``make long_run``,
+2026-12-23, extracted DAC core, other blocks from their schematics; see doc/long_run.rst).
+
 Limitations
 -----------
 

@@ -57,7 +57,8 @@ specification was eased. The last column names the bench or row that now covers 
      - The loop bench loads bit_logic and clk_logic with the kit's flip-flop and counts the
        cycles where its captured bit differs from q.
      - Row ``loop_shifter_errors`` (at most 0) at every corner. ``make long_run``: the loop on
-       transistors through the down-shifter and the decimator in d_cosim at tt (doc/long_run.rst).
+       transistors through the down-shifter and the decimator in d_cosim at tt (doc/long_run.rst:
+       2079 samples, 0 capture errors, 0 failures, run on 2026-12-23).
    * - R6
      - Without a reset the retimer can power up with q set. With the clock parked high, en
        follows q and the DAC runs continuously, driving the electrode towards 1.9 V.
@@ -125,7 +126,8 @@ specification was eased. The last column names the bench or row that now covers 
        the first frame after that release, and the long run lasts at least 2048 cycles.
      - Rows ``shifter_reset_errors`` and ``shifter_reset_delay`` from the level_down bench at
        every corner, the decimator bench's first-frame case (row ``decimator_bench_failures``),
-       and ``make long_run`` over 2080 cycles (doc/long_run.rst).
+       and ``make long_run`` over 2080 cycles (doc/long_run.rst: three settled words, valid low
+       through the first frame, 0 failures, run on 2026-12-23).
    * - R13
      - The planned model fault could not fail a model row. A 22 um to 2.2 um slip in the output
        mirror's length multiplies the mirror ratio by 10 and fails the pulse current instead,
