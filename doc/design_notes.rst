@@ -354,3 +354,13 @@ CI over 30 minutes
      time step may reach 10 us. The down-shifter behind the retimer, which the comparator does not
      see through the retimer's latch, is drawn as its input gates. All 90 offsets were the same
      as in the CI run before the change, at 31 s a sample against 67.
+
+CI still near 30 minutes
+   After those changes CI took 1653 s, and 1911 s in the next run on the same sources apart from
+   documents, with nothing else running on the machine. The specification rows then took 224
+   core-minutes at an average of 7.9 runs at once, so the run is bound by throughput. The whole
+   loop and the agreement bench now take half of it (56 and 59 core-minutes): each of their six
+   runs took 17 to 21 minutes among seven others, against about 8 minutes alone. The loop's time
+   goes into the clock and enable edges, where ``trtol=1`` keeps the solver from stalling, so a
+   looser time step there is not a safe cut. The target stays unmet. Cheaper edges in the loop
+   benches, with the same figures, are the next step; none has been tried yet.
