@@ -357,7 +357,7 @@ CI over 30 minutes
 
 CI still near 30 minutes
    After those changes CI took 1653 s, and 1911 s in the next run on the same sources apart from
-   documents, with nothing else running on the machine. The specification rows then took 224
+   documents and the open-item list, with nothing else running on the machine. The specification rows then took 224
    core-minutes at an average of 7.9 runs at once, so the run is bound by throughput. The whole
    loop and the agreement bench now take half of it (56 and 59 core-minutes): each of their six
    runs took 17 to 21 minutes among seven others, against about 8 minutes alone. The loop's time

@@ -166,8 +166,8 @@ configuration in signoff/, then the open items):
 
 On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1653 s in one run on 2026-12-23
 (`signoff run` of feedback_dac 1610 s: 1498 s for its specification rows, 111 s for its planted
-faults) and 1911 s in the next, on the same sources apart from documents (1706 s and 147 s). The
-30-minute target for CI is therefore not met reliably; see the design notes, CI run time.
+faults) and 1911 s in the next, on the same sources apart from documents and the open-item list
+(1706 s and 147 s). The 30-minute target for CI is therefore not met reliably; see the design notes, CI run time.
 
 The DAC core's GDS alone is `make layout` (build/gds/dac_core.gds). Some runs are too long for
 CI and are make targets whose results are recorded in doc/:
