@@ -75,11 +75,12 @@ def level_down(record):
 MEASURES = {"loop": loop, "quantizer": quantizer, "offset": offset, "enable": enable,
             "retimer": retimer, "level_down": level_down}
 FOLDER_MEASURES = {"ripple": ripple}
+NAMES = [*MEASURES, *FOLDER_MEASURES]
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in {**MEASURES, **FOLDER_MEASURES}:
-        print(f"usage: post.py {'|'.join({**MEASURES, **FOLDER_MEASURES})}", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in NAMES:
+        print(f"usage: post.py {'|'.join(NAMES)}", file=sys.stderr)
         return 2
     name = arguments[0]
 

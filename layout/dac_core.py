@@ -14,11 +14,11 @@ sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 # The kit writes each PCell module, preprocessed, to a fixed name in the temporary folder and
 # deletes it again, so two layouts built at once race on that file. Give this run its own folder.
 _PCELL_TMP = tempfile.mkdtemp(prefix="dac_core_pcell_")
-tempfile.tempdir = _PCELL_TMP
+_SHARED_TMP, tempfile.tempdir = tempfile.tempdir, _PCELL_TMP
 try:
     import sg13g2_pycell_lib  # noqa: E402,F401
 finally:
-    tempfile.tempdir = None
+    tempfile.tempdir = _SHARED_TMP
     shutil.rmtree(_PCELL_TMP, ignore_errors=True)
 
 LAYER = {

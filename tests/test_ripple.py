@@ -144,33 +144,32 @@ class RippleFigures(unittest.TestCase):
                 read_wrdata(os.path.join(HERE, "cases", name))
 
 
+def post_ripple(record, left_out=None):
+    """Run post.py ripple on the runs of record, written as the bench writes them, leaving out
+    the run left_out; returns the exit status and what was printed."""
+    output = io.StringIO()
+    with tempfile.TemporaryDirectory() as folder:
+        for name, columns in record.items():
+            if name != left_out:
+                write(folder, f"ripple_{name}.txt", columns)
+        environment = {"SIGNOFF_DIR": folder, "SIGNOFF_VDD": str(SUPPLY)}
+        with mock.patch.dict(os.environ, environment, clear=True), contextlib.redirect_stdout(output), \
+                contextlib.redirect_stderr(io.StringIO()):
+            status = post.main(["ripple"])
+    return status, output.getvalue()
+
+
 class PostEntry(unittest.TestCase):
     def test_ripple_entry(self):
         print("post: ripple runs")
-        record = runs((0.001, 0.002, -0.004, 0.003))
-        output = io.StringIO()
-        with tempfile.TemporaryDirectory() as folder:
-            for name, columns in record.items():
-                write(folder, f"ripple_{name}.txt", columns)
-            environment = {"SIGNOFF_DIR": folder, "SIGNOFF_VDD": str(SUPPLY)}
-            with mock.patch.dict(os.environ, environment, clear=True), contextlib.redirect_stdout(output):
-                status = post.main(["ripple"])
+        status, printed = post_ripple(runs((0.001, 0.002, -0.004, 0.003)))
         self.assertEqual(status, 0)
-        self.assertIn("charge_shift_pct = 0.4\n", output.getvalue())
-        self.assertIn("worst_phase_deg = 180\n", output.getvalue())
+        self.assertIn("charge_shift_pct = 0.4\n", printed)
+        self.assertIn("worst_phase_deg = 180\n", printed)
 
     def test_ripple_entry_missing_run_fails(self):
         print("post: ripple run missing")
-        record = runs((0.001, 0.002, -0.004, 0.003))
-        output = io.StringIO()
-        with tempfile.TemporaryDirectory() as folder:
-            for name, columns in record.items():
-                if name != 90:
-                    write(folder, f"ripple_{name}.txt", columns)
-            environment = {"SIGNOFF_DIR": folder, "SIGNOFF_VDD": str(SUPPLY)}
-            with mock.patch.dict(os.environ, environment, clear=True), contextlib.redirect_stdout(output), \
-                    contextlib.redirect_stderr(io.StringIO()):
-                status = post.main(["ripple"])
+        status, _ = post_ripple(runs((0.001, 0.002, -0.004, 0.003)), left_out=90)
         self.assertEqual(status, 1)
 
 
