@@ -9,7 +9,8 @@ filter. Once per 1024 Hz clock a StrongARM comparator compares the electrode wit
 electrode is below Vref, the DAC sources a 2 uA pulse into it for the clk-high half of the next
 period. In lock the average DAC current equals the Faradaic current Iin, so the density of ones
 in the bitstream is Iin / (Q fs), where Q is the charge of one pulse (about 0.94 nC at tt) and
-Q fs is the full scale (about 0.96 uA at tt). A sinc2 decimator on the 1.2 V supply turns the
+Q fs is the full scale (about 0.96 uA at tt; both from the extracted DAC core's simulated pulse,
+in the ripple bench and the model bench of the CI run of 2026-12-23). A sinc2 decimator on the 1.2 V supply turns the
 bitstream into a 19-bit word at 2 Hz.
 
 The DAC is a self-biased weak-inversion PTAT current source that is switched fully off between
@@ -137,7 +138,8 @@ the next decision. While reset_n is low, or whenever clk is low, the DAC is off,
 parked clock never holds it on.
 
 The full scale follows the corner's own pulse charge. It is about 0.80 uA at the slow corner
-(ss, 3.0 V, 0 C) and 1.21 uA at the fast corner (ff, 3.6 V, 70 C), so you calibrate the
+(ss, 3.0 V, 0 C) and 1.21 uA at the fast corner (ff, 3.6 V, 70 C), from the extracted core's
+pulse in the model bench of the CI run of 2026-12-23, so you calibrate the
 conversion gain once per part, for example with a known current.
 
 The decimator samples bit_logic at each rising edge of clk_logic. It integrates twice and
