@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop unit venv layout test signoff clean
+.PHONY: loop unit venv layout netlist test signoff clean
 
 # numpy for the model and its tests, from the package registry
 venv: $(PYTHON)
@@ -18,7 +18,7 @@ $(PYTHON): model/requirements.txt
 	touch $@
 
 # whole loop on transistors at one corner
-loop:
+loop: netlist
 	$(SIGNOFF) sim signoff/feedback_dac.toml loop --corner $(CORNER)
 
 unit: venv
@@ -30,12 +30,22 @@ layout: build/gds/dac_core.gds
 build/gds/dac_core.gds: layout/dac_core.py
 	$(LAYOUT_PYTHON) layout/dac_core.py $@
 
+# netlist of the drawn core that the models configuration simulates: Magic's extraction with the
+# shorted dummies dropped and the parallel fingers merged
+netlist: build/reduced/dac_core.spice
+
+build/extracted/dac_core.spice: build/gds/dac_core.gds
+	$(SIGNOFF) extract signoff/dac_core.toml dac_core
+
+build/reduced/dac_core.spice: build/extracted/dac_core.spice layout/reduce_netlist.py
+	python3 layout/reduce_netlist.py $< $@
+
 # picture of the drawn core for the docs
 doc/dac_core_layout.png: build/gds/dac_core.gds layout/plot_layout.py
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< $@
 
 # unit tests, then every configuration, then what is still open
-test: unit layout
+test: unit netlist
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -55,7 +65,7 @@ CROSSING_BENCHES := dac_pulse dac_supply dac_enable quantizer_hold retimer_bench
 CROSSING_CORNERS := ss_cold_low_r,ff_hot_low_vdd,ff_hot_high_r
 
 .PHONY: crossings long_run
-crossings: layout
+crossings: netlist
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
@@ -65,12 +75,12 @@ build/cosim/decimator_cosim: tb/decimator_cosim.sv rtl/decimator.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-long_run: build/cosim/decimator_cosim layout
+long_run: build/cosim/decimator_cosim netlist
 	$(SIGNOFF) sim long_run/long_run.toml long_run --corner tt --samples 0 --out build/long_run
 
 # datasheet plots from fresh runs, outside CI
 .PHONY: plots rows
-plots: venv layout
+plots: venv netlist
 	$(VENV)/bin/pip install --quiet -r doc/plot-requirements.txt
 	$(PYTHON) doc/plots.py
 

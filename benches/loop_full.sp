@@ -9,7 +9,10 @@ Vlogic vdd_logic 0 {vdd_logic}
 
 * clock
 * It starts low because ngspice finds no operating point with clk high and the electrode set.
-Vclk clk_source 0 pulse(0 {vdd} 100u 100n 100n 488.18u 976.5625u)
+* The first rise at 2^-13 s keeps the source's period arithmetic exact, as the 2^-10 s period is.
+* With a 100 us delay, which ngspice cannot hold exactly, the time within the period rounds to just
+* under a whole period at rising edges 2, 4, 8 and 128, and the solver stalled at edges 4, 8 and 128.
+Vclk clk_source 0 pulse(0 {vdd} 122.0703125u 100n 100n 488.18u 976.5625u)
 
 * power-on reset, released after the first rising edge and before the first decision
 Vreset reset_source 0 pwl(0 0 300u 0 300.1u {vdd})

@@ -154,7 +154,9 @@ Performance
 
 The table holds every row of the specification and the project's own rows. Figures marked
 "extracted" simulate the drawn DAC core with its extracted capacitances, with the other blocks
-from their schematics. "model" figures come from the Python loop model of the modulator, fed at
+from their schematics. The whole-loop and DAC benches read Magic's extraction with the shorted
+dummies dropped and the parallel fingers merged, which gives the same circuit in fewer devices,
+and the core's own configuration simulates Magic's netlist as it is. "model" figures come from the Python loop model of the modulator, fed at
 each corner with the pulse, the .noise spectra and the comparator offset simulated at that
 corner. Every noise figure is a .noise estimate of the continuously biased circuit and takes no
 credit for power cycling, because ngspice's devices are silent in transient.

@@ -364,3 +364,63 @@ CI still near 30 minutes
    goes into the clock and enable edges, where ``trtol=1`` keeps the solver from stalling, so a
    looser time step there is not a safe cut. The target stays unmet. Cheaper edges in the loop
    benches, with the same figures, are the next step; none has been tried yet.
+
+Cheaper edges in the loop
+   ``rusage`` over the first 20 ms of the tt loop gave 126 s of matrix load in 142 s, with
+   3.2 Newton iterations a time point, 26% of the time points rejected by the truncation test and
+   1100 time points a cycle, 870 of them within 1 us of the two clock edges. So the run time
+   follows the number of device evaluations. Counted in Newton iterations over the same 20 ms,
+   ``trtol=2`` saved 15%, a 10 us maximum step 4.5%, 20 ns clock edges 2%, and the decimator's
+   flip-flop drawn as its input capacitance 7%; KLU saved nothing measurable and 30 Newton
+   iterations a step changed nothing. Trapezoidal integration took a third of the time but
+   stalled in three of ten loop runs, between 4.0 ms and 7.9 ms, and the unfinished runs were
+   stopped. In the offset bench
+   second-order gear took 2.1 s to 2.8 s a trial against 5.8 s, but stalled in three of 90
+   samples and moved two offsets by 0.25 mV, so that bench keeps first-order gear. None of
+   these was taken.
+
+Netlist of the extracted core
+   Magic writes every finger of the drawn core as a device: 124 MOS fingers, 68 of them dummies
+   with all four terminals on vss or vdd, and 56 active ones. The whole loop therefore evaluated
+   288 PSP devices a Newton iteration, 124 of them in the DAC core, which sits idle for most of
+   the run. The models configuration now simulates a netlist that layout/reduce_netlist.py writes
+   from Magic's: the shorted dummies (and the two shorted rppd runs) are dropped, and each set of
+   parallel fingers becomes one device with ng fingers, the summed width and the summed junction
+   areas and perimeters, as LVS merges them. A finger that Magic writes with as=0 gets the
+   junctions that the kit's subcircuit gives it. Both steps are exact for the nominal circuit: a
+   device with every terminal on one net carries no current or charge, and a PSP device with nf
+   fingers is the parallel sum of its fingers. Every wire capacitance stays. In mismatch runs a
+   merged device takes one draw for its whole area, which keeps the threshold sigma and gives the
+   3 nm length and width terms their full size, slightly more than the average over the fingers.
+
+   The tt loop then took 78 s against 126 s for 20 ms, in the same number of Newton iterations,
+   and the electrode voltages of the two runs differed by at most 0.15 uV. Over a whole signoff
+   run the pulse current and the DAC noise agreed with the earlier netlist to 1e-5 at every
+   corner, the electrode error to 5e-4 and the supply current to 6e-5. The figures that are small
+   differences of two simulations moved by their solver noise (the supply and ripple charge shifts
+   by up to 0.0005 percentage points, the settling time by up to 2%, the overshoot from 0.26% to
+   0.13% at tt). The kind-analog configuration still simulates Magic's own netlist, so its
+   pulse-current row checks the reduction at every corner. The specification rows took 978 s
+   against 1458 s, with one loop run stopped early by the stall below, 9 to 11 minutes a loop run
+   against 14 to 17, and the comparator offset became the largest share (58 of about 137
+   core-minutes).
+
+Stalls at rising edges 4, 8 and 128
+   With the merged netlist the agreement bench's loop at tt stopped at 7.9125 ms with 'Timestep
+   too small' and 'trouble with node "clk"', while the other nine loop runs went through. The
+   step fell to the smallest that ngspice allows, and 100 Newton iterations a step in place of
+   ten stalled at the same point. Each option that ran this point through moved the
+   stall elsewhere: with a 10 uV ``vntol`` the fast_hot agreement loop stopped at 125.1 ms, with
+   that and a 100 pS gmin at 4.00625 ms, and with that and a 10 pA abstol at 125.1 ms and, in
+   loop_full, at 7.9125 ms. These stalls, like most of the earlier ones in these notes (4.0, 4.006,
+   7.91 and 125 ms), fell at the first step of a rising clk edge whose number from the first rise
+   is 4, 8 or 128. ngspice holds the 976.5625 us period exactly (2^-10 s), but not the 100 us
+   delay, and with that delay the pulse source's time within the period at the edge's breakpoint
+   rounds to just under a whole period at edges 2, 4, 8 and 128 only. The loop decks' clock now
+   first rises at 122.0703125 us (2^-13 s), which ngspice also holds exactly, so this arithmetic
+   is exact at every edge, and the stall options stay as they were. The long run keeps its
+   100 us delay, with which its recorded run went through.
+
+   Repeating a stalled loop run in the agreement bench with another maximum step was tried
+   first, but signoff voids a run whose command reports an ngspice error even when the repeat
+   goes through.

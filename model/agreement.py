@@ -16,7 +16,7 @@ COUNT_CYCLES = 128
 PERIOD = 1 / FS_HZ
 
 # The loop bench counts the bits that the capture flip-flop takes in the cycles opened by the clk
-# rises from SETTLE_CYCLES periods on. The clock first rises 100 us in, so those bits are the
+# rises from SETTLE_CYCLES periods on. The clock first rises 122 us in, so those bits are the
 # decisions from number SETTLE_CYCLES - 1 on, counting the first decision as 0.
 MODEL_SKIP = SETTLE_CYCLES - 1
 

@@ -1,0 +1,176 @@
+"""Tests of the simulation netlist of the extracted core"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "layout"))
+from reduce_netlist import NetlistError, kit_geometry, main, reduce_netlist, value  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+GEOMETRY = {"sg13_hv_nmos": (0.34e-6, 0.15e-6), "sg13_hv_pmos": (0.34e-6, 0.15e-6)}
+
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as file:
+        return file.read()
+
+
+def devices(text):
+    """Instance lines of the reduced subcircuit by name, as (nets, parameters)"""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] == "X":
+            count = 4 if fields[5].startswith("sg13_hv") else 3
+            nets = tuple(fields[1:1 + count])
+            parameters = {key: item for key, _, item in (field.partition("=") for field in fields[2 + count:])}
+            found[fields[0]] = (nets, parameters)
+    return found
+
+
+class Reduction(unittest.TestCase):
+    def setUp(self):
+        self.text, self.dropped, self.fingers, self.count = reduce_netlist(read_case("reduce_core.spice"), "core",
+                                                                            GEOMETRY)
+        self.devices = devices(self.text)
+
+    def test_shorted_dummies_dropped(self):
+        print("checking that dummies with every terminal on one net are dropped")
+        self.assertEqual(self.dropped, 3)
+        for name in ("X1", "X7", "X8"):
+            self.assertNotIn(name, self.devices)
+        self.assertIn("X9", self.devices)
+
+    def test_parallel_fingers_merged(self):
+        print("checking three parallel fingers, one drawn the other way round, one with as=0")
+        nets, parameters = self.devices["X2"]
+        self.assertEqual(nets, ("mid", "in", "out", "vss"))
+        self.assertEqual(parameters["ng"], "3")
+        self.assertAlmostEqual(value(parameters["w"]), 36e-6, delta=1e-12)
+        self.assertEqual(parameters["l"], "2u")
+
+        # drain at mid: 3p from X2's source, 5p from X3's drain, 4.08p from the kit's rule for X4
+        self.assertAlmostEqual(value(parameters["ad"]), 12.08e-12, delta=1e-16)
+        self.assertAlmostEqual(value(parameters["as"]), 13.08e-12, delta=1e-16)
+        self.assertAlmostEqual(value(parameters["pd"]), 58.68e-6, delta=1e-11)
+        self.assertAlmostEqual(value(parameters["ps"]), 64.68e-6, delta=1e-11)
+        self.assertNotIn("X3", self.devices)
+        self.assertNotIn("X4", self.devices)
+
+    def test_other_gate_or_length_kept_apart(self):
+        print("checking that fingers with another gate or length stay single devices")
+        self.assertEqual(self.devices["X5"][0], ("mid", "vdd", "out", "vss"))
+        self.assertEqual(self.devices["X6"][1]["l"], "4u")
+        self.assertEqual(self.devices["X6"][1]["ng"], "1")
+        self.assertEqual(self.fingers, 6)
+        self.assertEqual(self.count, 4)
+
+    def test_zero_area_takes_minimum_width(self):
+        print("checking the kit's junction rule below its minimum width")
+        parameters = self.devices["X10"][1]
+        for key in ("as", "ad"):
+            self.assertAlmostEqual(value(parameters[key]), 0.15e-6 * 0.34e-6, delta=1e-20)
+        for key in ("ps", "pd"):
+            self.assertAlmostEqual(value(parameters[key]), 2 * (0.15e-6 + 0.34e-6), delta=1e-13)
+
+    def test_other_lines_unchanged(self):
+        print("checking that ports, resistors and wire capacitance pass through")
+        lines = self.text.splitlines()
+        self.assertIn(".subckt core vdd vss in out", lines)
+        self.assertIn("Cw0 out vss 1.5f", lines)
+        self.assertIn("X9 mid vss vss rppd l=23.2u w=0.5u b=0", lines)
+        self.assertEqual(lines[-1], ".ends")
+
+
+class BadInput(unittest.TestCase):
+    def reduce(self, text, cell="core"):
+        return reduce_netlist(text, cell, GEOMETRY)
+
+    def test_garbled_width_fails(self):
+        print("checking that a garbled width fails")
+        text = read_case("reduce_core.spice").replace("w=12u l=4u", "w=12x l=4u")
+        with self.assertRaises(NetlistError):
+            self.reduce(text)
+
+    def test_missing_area_fails(self):
+        print("checking that a finger without its source area fails")
+        text = read_case("reduce_core.spice").replace("as=7p ", "")
+        with self.assertRaises(NetlistError):
+            self.reduce(text)
+
+    def test_missing_cell_fails(self):
+        print("checking that a netlist without the cell fails")
+        with self.assertRaises(NetlistError):
+            self.reduce(read_case("reduce_core.spice"), "other")
+
+    def test_missing_end_fails(self):
+        print("checking that a cell without .ends fails")
+        text = read_case("reduce_core.spice").replace(".ends", "")
+        with self.assertRaises(NetlistError):
+            self.reduce(text)
+
+    def test_empty_cell_fails(self):
+        print("checking that a cell without MOS devices fails")
+        with self.assertRaises(NetlistError):
+            self.reduce(".subckt core a b\nCw0 a b 1f\n.ends\n")
+
+    def test_finger_with_multiplier_fails(self):
+        print("checking that a finger with m fails")
+        text = read_case("reduce_core.spice").replace("l=4u pre_layout=0", "l=4u m=2 pre_layout=0")
+        with self.assertRaises(NetlistError):
+            self.reduce(text)
+
+
+class KitGeometry(unittest.TestCase):
+    def test_defaults_read(self):
+        print("checking z1 and wmin read from the models' subcircuit headers")
+        with tempfile.TemporaryDirectory() as root:
+            folder = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+            os.makedirs(folder)
+            with open(os.path.join(folder, "sg13g2_moshv_mod.lib"), "w") as file:
+                file.write(read_case("reduce_models.lib").replace("z1=0.34e-6", "z1=0.5e-6", 1))
+            geometry = kit_geometry(root)
+        self.assertAlmostEqual(geometry["sg13_hv_nmos"][0], 0.5e-6, delta=1e-12)
+        self.assertAlmostEqual(geometry["sg13_hv_pmos"][0], 0.34e-6, delta=1e-12)
+        self.assertAlmostEqual(geometry["sg13_hv_nmos"][1], 0.15e-6, delta=1e-12)
+
+    def test_missing_models_fail(self):
+        print("checking that a missing models file fails")
+        with tempfile.TemporaryDirectory() as root:
+            with self.assertRaises(NetlistError):
+                kit_geometry(root)
+
+
+class Script(unittest.TestCase):
+    def test_file_written(self):
+        print("running the script on the test core")
+        with tempfile.TemporaryDirectory() as root:
+            folder = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+            os.makedirs(folder)
+            with open(os.path.join(folder, "sg13g2_moshv_mod.lib"), "w") as file:
+                file.write(read_case("reduce_models.lib"))
+            source = os.path.join(root, "core.spice")
+            with open(source, "w") as file:
+                file.write(read_case("reduce_core.spice"))
+            target = os.path.join(root, "reduced", "core.spice")
+            previous = os.environ.get("PDK_ROOT")
+            os.environ["PDK_ROOT"] = root
+            try:
+                self.assertEqual(main([source, target]), 0)
+                self.assertEqual(main([os.path.join(root, "missing.spice"), target]), 1)
+            finally:
+                if previous is None:
+                    del os.environ["PDK_ROOT"]
+                else:
+                    os.environ["PDK_ROOT"] = previous
+            with open(target) as file:
+                text = file.read()
+        self.assertTrue(text.startswith("* generated by layout/reduce_netlist.py"))
+        self.assertEqual(len(devices(text)), 5)
+
+
+if __name__ == "__main__":
+    unittest.main()

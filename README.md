@@ -109,7 +109,10 @@ its SPICE netlist (the comparator, retimer and down-shifter, with estimated wire
 where the Python model of the modulator gives the figure (fed with the pulse, noise and offset
 simulated at the corner: the DAC core extracted, the comparator from its schematic), and *logic*
 for the decimator's Icarus benches and its OpenROAD flow. The whole loop simulates the
-extracted DAC core with the other blocks from their schematics.
+extracted DAC core with the other blocks from their schematics. In signoff/feedback_dac.toml the
+extracted core is Magic's netlist with the shorted dummies dropped and the parallel fingers
+merged (`make netlist` writes it to build/reduced/dac_core.spice), the same circuit in 20 devices
+in place of 124; signoff/dac_core.toml simulates Magic's netlist as it is.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
