@@ -86,7 +86,8 @@ specification was eased. The last column names the bench or row that now covers 
      - The pair is sized for a current sigma under 1.5%.
      - Row ``pulse_current_mismatch``: 30 samples of ``dac_pulse.current_ua`` at tt,
        slow_cold and fast_hot, every sample within 1.4 to 2.6 uA, on the extracted core. In
-       ``signoff run`` in CI on 2026-12-23 the samples spanned 1.57 to 2.46 uA.
+       ``signoff run`` in CI on a clean clone on 2026-12-23, on the merged netlist of the
+       extracted core, the samples spanned 1.57 to 2.48 uA.
    * - R9
      - The settling window had no end, so a whole pulse would report its own turn-off, and
        "final" was undefined.
@@ -102,7 +103,9 @@ specification was eased. The last column names the bench or row that now covers 
      - The offset bench bisects for the threshold from -16 mV to 16 mV in seven short
        transients that keep the sample's mismatch, which leaves a 0.25 mV bracket in about 10.5
        clock periods a sample. A 30-sample corner takes about 12 minutes on 2 cores with the
-       retimer as load. CI prints the run time of every configuration.
+       retimer as load. CI prints the run time of every configuration. The loop benches
+       simulate a merged netlist of the extracted core (20 devices in place of 124), and CI on
+       a clean clone took 1145 s on 2026-12-23.
      - ``comparator_offset.offset_mv`` at every corner (rows ``comparator_offset_sigma`` and
        ``comparator_offset_sigma_extremes``) and the CI log's times.
    * - R11

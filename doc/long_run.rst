@@ -3,7 +3,8 @@ Long run through the decimator
 
 The whole loop on transistors, through the down-shifter and into the decimator's RTL in d_cosim,
 at tt (3.3 V, 1.2 V logic supply, 27 C), over 2080 clock periods with a 0.3 uA cell current.
-The DAC core is simulated from its extracted layout; the comparator, the retimer, the
+The DAC core is simulated from its extracted layout, in Magic's netlist as it was before the
+models configuration moved to the merged netlist of the core; the comparator, the retimer, the
 down-shifter and the kit's standard cells from their schematics. This run covers findings R5
 and R12 of the design review.
 

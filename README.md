@@ -117,18 +117,18 @@ in place of 124; signoff/dac_core.toml simulates Magic's netlist as it is.
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Pulse current, extracted (dac_pulse.current_ua) | 1.4 to 2.6 uA | 1.93 | 1.60 | 2.43 |
-| Pulse current, 30 mismatch samples, extracted | every sample 1.4 to 2.6 uA | 1.89 to 1.95 | 1.57 to 1.62 | 2.39 to 2.46 |
-| Pulse charge shift, 3.0 V to 3.6 V (dac_supply.charge_shift_pct) | < 1% | 0.083 | 0.123 | 0.058 |
-| Pulse charge shift, 100 mV 1 MHz ripple, worst of four phases (dac_ripple.charge_shift_pct) | < 1% | 0.0067 | 0.0112 | 0.0055 |
-| Settling to 1% after enable (dac_enable.settle_us) | <= 20 us | 5.50 | 6.54 | 4.83 |
-| Enable overshoot (dac_enable.overshoot_pct) | <= 10% | 0.26 | 0.14 | 0.15 |
+| Pulse current, 30 mismatch samples, extracted | every sample 1.4 to 2.6 uA | 1.89 to 1.97 | 1.57 to 1.64 | 2.39 to 2.48 |
+| Pulse charge shift, 3.0 V to 3.6 V (dac_supply.charge_shift_pct) | < 1% | 0.082 | 0.122 | 0.058 |
+| Pulse charge shift, 100 mV 1 MHz ripple, worst of four phases (dac_ripple.charge_shift_pct) | < 1% | 0.0067 | 0.0118 | 0.0056 |
+| Settling to 1% after enable (dac_enable.settle_us) | <= 20 us | 5.54 | 6.56 | 4.74 |
+| Enable overshoot (dac_enable.overshoot_pct) | <= 10% | 0.13 | 0.16 | 0.15 |
 | Current error after a supply ramp (dac_powerup.current_error_pct) | <= 1% | 0.0 | 0.0 | 0.0 |
 | DAC output noise at 1 Hz, .noise estimate (dac_noise.density_pa) | <= 150 pA/sqrt(Hz) | 77.8 | 68.8 | 90.9 |
 | DAC output noise, rms over 1/64 Hz to 1 Hz (dac_noise.rms_pa) | | 171 | 151 | 201 |
 | Comparator offset sigma, 30 samples (comparator_offset.offset_mv) | < 5 mV | 1.81 | 1.74 | 2.00 |
 | Comparator input noise at 1 Hz, .noise estimate (comparator_noise.density_uv) | <= 15 uV/sqrt(Hz) | 7.96 | 7.65 | 8.41 |
 | Bitstream density at 0.3 uA (loop.density) | 0.255 to 0.345 at tt | 0.313 | 0.383 | 0.250 |
-| Electrode error over 128 cycles (loop.electrode_error_mv) | <= 10 mV | 2.35 | 1.80 | 3.18 |
+| Electrode error over 128 cycles (loop.electrode_error_mv) | <= 10 mV | 2.36 | 1.80 | 3.17 |
 | Down-shifter capture errors (loop.shifter_errors) | 0 | 0 | 0 | 0 |
 | Supply current at 0.9 of full scale (loop_full.idd_ua) | < 6 uA at tt | 1.81 |  |  |
 | Decision moves during the clk-high reset (quantizer_hold.hold_errors) | 0 | 0 | 0 | 0 |
@@ -162,15 +162,15 @@ The whole loop at the typical corner, printing the bitstream density and the ele
     make loop
 
 Another corner is `make loop CORNER=slow_cold`. The tests (unit tests of the measurement scripts,
-the model and the datasheet tools in build/venv, the DAC core's GDS, then `signoff run` on every
-configuration in signoff/, then the open items):
+the model and the datasheet tools in build/venv, the DAC core's GDS and its merged netlist,
+then `signoff run` on every configuration in signoff/, then the open items):
 
     make test
 
-On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1653 s in one run on 2026-12-23
-(`signoff run` of feedback_dac 1610 s: 1498 s for its specification rows, 111 s for its planted
-faults) and 1911 s in the next, on the same sources apart from documents and the open-item list
-(1706 s and 147 s). The 30-minute target for CI is therefore not met reliably; see the design notes, CI run time.
+On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1145 s on 2026-12-23 (`signoff
+run` of feedback_dac 1089 s: 998 s for its specification rows, 91 s for its planted faults),
+under the 30-minute target. The three runs before the loop benches moved to the merged netlist
+of the DAC core took 1653 s, 1911 s and 1679 s; see the design notes, CI run time.
 
 The DAC core's GDS alone is `make layout` (build/gds/dac_core.gds). Some runs are too long for
 CI and are make targets whose results are recorded in doc/:
