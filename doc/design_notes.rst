@@ -428,7 +428,8 @@ Stalls at rising edges 4, 8 and 128
 CI under 30 minutes
    With the merged netlist and the exact clock delay, CI on a clean clone with an empty HOME
    took 1145 s on 2026-12-23: 998 s for the specification rows and 91 s for the planted faults
-   of feedback_dac, with every row met. The densities of the three loop runs stayed at 0.3125,
+   of feedback_dac, with every row met, and 1233 s in the next run on the same sources apart
+   from documents. The densities of the three loop runs stayed at 0.3125,
    0.3828 and 0.25, and their electrode errors moved by at most 0.013 mV. The 30 mismatch
    samples of the pulse current spanned 1.89 to 1.97 uA at tt against 1.89 to 1.95 uA before,
    because the dropped dummies and merged fingers take different random draws.

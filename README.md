@@ -169,7 +169,8 @@ then `signoff run` on every configuration in signoff/, then the open items):
 
 On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1145 s on 2026-12-23 (`signoff
 run` of feedback_dac 1089 s: 998 s for its specification rows, 91 s for its planted faults),
-under the 30-minute target. The three runs before the loop benches moved to the merged netlist
+and 1233 s in the next run, on the same sources apart from documents (1187 s: 1087 s and
+100 s), under the 30-minute target. The three runs before the loop benches moved to the merged netlist
 of the DAC core took 1653 s, 1911 s and 1679 s; see the design notes, CI run time.
 
 The DAC core's GDS alone is `make layout` (build/gds/dac_core.gds). Some runs are too long for
