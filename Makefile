@@ -24,24 +24,28 @@ loop: netlist
 unit: venv
 	$(PYTHON) tests/run_tests.py
 
-# drawn DAC core
-layout: build/gds/dac_core.gds
+# drawn blocks
+DRAWN := dac_core
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/dac_core.gds: layout/dac_core.py
-	$(LAYOUT_PYTHON) layout/dac_core.py $@
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
-# netlist of the drawn core that the models configuration simulates: Magic's extraction with the
+# netlists of the drawn blocks that the models configuration simulates: Magic's extraction with the
 # shorted dummies dropped and the parallel fingers merged
-netlist: build/reduced/dac_core.spice
+netlist: $(DRAWN:%=build/reduced/%.spice)
 
-build/extracted/dac_core.spice: build/gds/dac_core.gds
-	$(SIGNOFF) extract signoff/dac_core.toml dac_core
+build/extracted/%.spice: build/gds/%.gds
+	$(SIGNOFF) extract signoff/$*.toml $*
 
-build/reduced/dac_core.spice: build/extracted/dac_core.spice layout/reduce_netlist.py
+build/reduced/%.spice: build/extracted/%.spice layout/reduce_netlist.py
 	python3 layout/reduce_netlist.py $< $@
 
-# picture of the drawn core for the docs
-doc/dac_core_layout.png: build/gds/dac_core.gds layout/plot_layout.py
+# keep the extractions that the reduced netlists come from
+.PRECIOUS: build/gds/%.gds build/extracted/%.spice
+
+# pictures of the drawn blocks for the docs
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< $@
 
 # unit tests, then every configuration, then what is still open
