@@ -2,9 +2,11 @@
 
 import sys
 
-from draw import WIDTH, Mos, finish, hwire, inset, label, place, rect, stack, start, via, vwire
+import klayout.db as db
 
-start("dac_core")
+from draw import LAYER, WIDTH, Mos, finish, hwire, inset, label, place, rect, stack, start, via, vwire
+
+top = start("dac_core")
 
 
 # Floorplan
@@ -16,6 +18,10 @@ TRACK = {
     "wide_source": 39, "wide_drain": 40, "pair_gate": 41, "ncas": 42, "arm": 43, "feed": 44,
     "en_n": 45, "pbias": 46, "pcas": 47, "en": 48, "out": 49,
 }
+
+# Over the pair the three pair nets run in the gap between its middle and upper rows, so that no
+# unit device has Metal4 over its gate, and jog down to their tracks beside the guard ring.
+PAIR_TRACK = {"wide_source": (47.8, 65.2), "wide_drain": (48.8, 66.0), "pair_gate": (49.8, 66.8)}
 
 
 taps = {net: [] for net in TRACK}
@@ -95,13 +101,18 @@ for column in range(rows + 1):
     place("ptap1", tap_x(column) - 0.5, ring_bottom + 1, w="1u", l=f"{ring_top - ring_bottom - 1:g}u")
     rect("Metal1", tap_x(column) - 0.42, ring_bottom + 0.1, tap_x(column) + 0.42, ring_top + 0.9)
 
-# run pair trunks up to the tracks
+# run pair trunks up to the gap tracks, then jog to the channel tracks
 for column in (1, 2, 3):
     x = PAIR_X + column * PAIR_DX
     for net, offset in TRUNK.items():
         vwire(3, x + offset, PAIR_Y + PAIR_DY + DRAIN_BUS, PAIR_Y + 3 * PAIR_DY + 12.46)
-        via(3, x + offset, TRACK[net])
-        taps[net].append(x + offset)
+        via(3, x + offset, PAIR_TRACK[net][0])
+for net, (y, jog_x) in PAIR_TRACK.items():
+    hwire(4, PAIR_X + PAIR_DX + TRUNK[net], jog_x, y)
+    vwire(3, jog_x, y, TRACK[net])
+    via(3, jog_x, y)
+    via(3, jog_x, TRACK[net])
+    taps[net].append(jog_x)
 
 
 # NMOS cascodes and bias devices
@@ -343,5 +354,21 @@ for net, y in TRACK.items():
     hwire(4, min(taps[net]), max(taps[net]), y)
 for net in ("en", "en_n", "out"):
     label(4, net, min(taps[net]), TRACK[net])
+
+# check Metal4 over the pair's units
+# Metal over a gate moves its threshold slightly, so every unit must see the same cover.
+gates = db.Region(top.begin_shapes_rec(top.layout().layer(*LAYER["Activ"])))
+gates &= db.Region(top.begin_shapes_rec(top.layout().layer(*LAYER["GatPoly"])))
+metal4 = db.Region(top.begin_shapes_rec(top.layout().layer(*LAYER["Metal4"])))
+covered = []
+for row, line in enumerate(reversed(PAIR)):
+    for column, name in enumerate(line):
+        if name != "d":
+            x, y = PAIR_X + column * PAIR_DX, PAIR_Y + row * PAIR_DY
+            unit = gates & db.Region(db.DBox(x - 0.5, y - 0.5, x + 10.5, y + 12.5).to_itype(top.layout().dbu))
+            covered.append((unit & metal4).area() * top.layout().dbu ** 2)
+print(f"Metal4 over each unit of the pair: {min(covered):.2f} um2 to {max(covered):.2f} um2")
+if max(covered) - min(covered) > 0.01:
+    raise SystemExit("the pair's units have unequal Metal4 over their gates")
 
 finish(sys.argv[1])
