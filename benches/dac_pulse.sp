@@ -14,13 +14,20 @@ Xdac vdd 0 en en_n out dac_core
 
 .control
 save i(vout) v(en)
-tran 50n 500u 0 200n
+* Run 22 us past the enable's fall, so the record holds the whole turn-off tail.
+tran 50n 520u 0 200n
 
 * mean from 100 us after enable to the end of the pulse
 let iout = -1
 meas tran iout avg i(vout) from=110u to=498u
 let current_ua = iout*1e6
 print current_ua
+
+* charge after the enable's fall, in ppm of the pulse
+meas tran pulse_charge integ i(vout) from=10u to=520u
+meas tran late_charge integ i(vout) from=500u to=520u
+let late_charge_ppm = 1e6*abs(late_charge)/pulse_charge
+print late_charge_ppm
 
 * waveform for the model
 set wr_singlescale
