@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +16,9 @@ SDC = ROOT / "flow" / "constraint.sdc"
 CORNERS = ("slow", "fast")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
+# Every path group, then the clock's group and the reset release bound apart. The reset has no
+# hold check (a false path), so its group has setup only.
+REPORTS = ("setup", "hold", "setup_clk", "hold_clk", "setup_reset")
 TIMING_TCL = """\
 read_liberty $::env(TIMING_LIBERTY)
 read_db $::env(TIMING_ODB)
@@ -23,9 +27,16 @@ read_spef $::env(TIMING_SPEF)
 set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
-report_checks -path_delay max -digits 4 > $::env(TIMING_SETUP_REPORT)
-report_checks -path_delay min -digits 4 > $::env(TIMING_HOLD_REPORT)
+group_path -name reset_release -from [get_ports rst_n]
+report_checks -path_delay max -digits 4 > $::env(TIMING_REPORTS)/setup.rpt
+report_checks -path_delay min -digits 4 > $::env(TIMING_REPORTS)/hold.rpt
+report_checks -path_delay max -path_group clk_logic -digits 4 > $::env(TIMING_REPORTS)/setup_clk.rpt
+report_checks -path_delay min -path_group clk_logic -digits 4 > $::env(TIMING_REPORTS)/hold_clk.rpt
+report_checks -path_delay max -path_group reset_release -digits 4 > $::env(TIMING_REPORTS)/setup_reset.rpt
 """
+
+# DRC categories of density and fill, counted apart, since the flow draws no fill
+DENSITY = re.compile(r"density|coverage", re.IGNORECASE)
 
 
 class FlowError(Exception):
@@ -61,6 +72,33 @@ def worst_slack(report):
     if not slacks:
         raise FlowError("no timed path in the report")
     return min(slacks)
+
+
+def drc_errors(path):
+    """Items of the KLayout report database at path, as (errors, density and fill errors)."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise FlowError(f"unreadable DRC report {path}: {error}") from error
+    descriptions = {}
+    for category in root.iter("category"):
+        name, description = category.find("name"), category.find("description")
+        if name is not None and name.text:
+            descriptions[name.text] = description.text if description is not None and description.text else ""
+    items = root.find("items")
+    if not descriptions or items is None:
+        raise FlowError(f"DRC report {path} has no rule categories or no item list")
+    errors = density = 0
+    for item in items.iter("item"):
+        field = item.find("category")
+        name = (field.text or "").strip().strip("'") if field is not None else ""
+        if name not in descriptions:
+            raise FlowError(f"DRC item of unknown category '{name}' in {path}")
+        if DENSITY.search(descriptions[name]) or "Fil" in name:
+            density += 1
+        else:
+            errors += 1
+    return errors, density
 
 
 def read_report(path):
@@ -100,7 +138,9 @@ def flow_variables(work, names):
 
 
 def time_corner(corner, liberty, results, work):
-    reports = {check: work / f"{check}_{corner}.rpt" for check in ("setup", "hold")}
+    folder = work / f"timing_{corner}"
+    folder.mkdir(exist_ok=True)
+    reports = {name: folder / f"{name}.rpt" for name in REPORTS}
     for report in reports.values():
         report.unlink(missing_ok=True)
     script = work / "timing.tcl"
@@ -110,10 +150,9 @@ def time_corner(corner, liberty, results, work):
                TIMING_ODB=str(results / "6_final.odb"),
                TIMING_SDC=str(SDC),
                TIMING_SPEF=str(results / "6_final.spef"),
-               TIMING_SETUP_REPORT=str(reports["setup"]),
-               TIMING_HOLD_REPORT=str(reports["hold"]))
+               TIMING_REPORTS=str(folder))
     run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], work / f"timing_{corner}.log", env=env)
-    return {check: worst_slack(read_report(path)) for check, path in reports.items()}
+    return {name: worst_slack(read_report(path)) for name, path in reports.items()}
 
 
 def main():
@@ -126,15 +165,16 @@ def main():
 
     print(f"flow: running in {work}", flush=True)
     start = time.monotonic()
-    run(make_command(work) + ["finish"], work / "flow.log", cwd=work)
+    run(make_command(work) + ["finish", "drc"], work / "flow.log", cwd=work)
     print(f"flow: finished in {time.monotonic() - start:.0f} s", flush=True)
 
     # Read the flow's own paths and Liberty
-    names = ["LOG_DIR", "RESULTS_DIR"] + [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
+    names = ["LOG_DIR", "RESULTS_DIR", "REPORTS_DIR"] + [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
     variables = flow_variables(work, names)
     results = Path(variables["RESULTS_DIR"])
 
     violations = route_violations(read_report(Path(variables["LOG_DIR"]) / "5_2_route.log"))
+    errors, density = drc_errors(Path(variables["REPORTS_DIR"]) / "6_drc.lyrdb")
 
     slacks = {}
     for corner in CORNERS:
@@ -145,9 +185,12 @@ def main():
         slacks[corner] = time_corner(corner, liberty[0], results, work)
 
     print(f"violations = {violations}")
+    print(f"drc_errors = {errors}")
+    print(f"drc_density_errors = {density}")
     for corner in CORNERS:
-        print(f"setup_slack_{corner}_ns = {slacks[corner]['setup']:.4f}")
-        print(f"hold_slack_{corner}_ns = {slacks[corner]['hold']:.4f}")
+        for name in REPORTS:
+            check, _, group = name.partition("_")
+            print(f"{check}_slack_{group + '_' if group else ''}{corner}_ns = {slacks[corner][name]:.4f}")
     return 0
 
 

@@ -13,7 +13,7 @@ ROOT = HERE.parent
 CASES = HERE / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 import run_flow  # noqa: E402
-from run_flow import FlowError, read_report, route_violations, worst_slack  # noqa: E402
+from run_flow import FlowError, drc_errors, read_report, route_violations, worst_slack  # noqa: E402
 
 
 def case(name):
@@ -89,12 +89,42 @@ class RouteViolationTest(unittest.TestCase):
             route_violations(log)
 
 
+class DrcTest(unittest.TestCase):
+    def test_density_and_fill_counted_apart(self):
+        print("two rule errors and three density or fill errors")
+        self.assertEqual(drc_errors(CASES / "flow_drc.lyrdb"), (2, 3))
+
+    def test_unknown_category_fails(self):
+        print("an item of a category that the report does not list fails")
+        text = case("flow_drc.lyrdb").replace("<category>'Cnt.b'</category>", "<category>'Cnt.x'</category>")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "drc.lyrdb"
+            path.write_text(text)
+            with self.assertRaises(FlowError):
+                drc_errors(path)
+
+    def test_missing_and_garbled_reports_fail(self):
+        print("a missing report, a cut-off report and one without items fail")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "drc.lyrdb"
+            with self.assertRaises(FlowError):
+                drc_errors(path)
+            path.write_text(case("flow_drc.lyrdb")[:900])
+            with self.assertRaises(FlowError):
+                drc_errors(path)
+            text = case("flow_drc.lyrdb")
+            path.write_text(text[:text.index(" <items>")] + "</report-database>\n")
+            with self.assertRaises(FlowError):
+                drc_errors(path)
+
+
 FAKE_MAKE = """\
 #!/bin/sh
 for argument in "$@"; do
   case "$argument" in
     finish) exit "$FAKE_FLOW_STATUS" ;;
     print-LOG_DIR) echo "LOG_DIR: $FAKE_ROOT/logs" ;;
+    print-REPORTS_DIR) echo "REPORTS_DIR: $FAKE_ROOT/reports" ;;
     print-RESULTS_DIR) echo "RESULTS_DIR: $FAKE_ROOT/results" ;;
     print-SLOW_LIB_FILES) echo "SLOW_LIB_FILES: $FAKE_ROOT/slow.lib" ;;
     print-FAST_LIB_FILES) echo "FAST_LIB_FILES: $FAKE_ROOT/fast.lib" ;;
@@ -105,8 +135,9 @@ done
 FAKE_OPENROAD = """\
 #!/bin/sh
 corner=$(basename "$TIMING_LIBERTY" .lib)
-cp "$FAKE_ROOT/${corner}_setup.rpt" "$TIMING_SETUP_REPORT" || exit 1
-cp "$FAKE_ROOT/${corner}_hold.rpt" "$TIMING_HOLD_REPORT" || exit 1
+for name in setup hold setup_clk hold_clk setup_reset; do
+  cp "$FAKE_ROOT/${corner}_$name.rpt" "$TIMING_REPORTS/$name.rpt" || exit 1
+done
 """
 
 
@@ -124,11 +155,18 @@ class ScriptTest(unittest.TestCase):
             tool.chmod(tool.stat().st_mode | stat.S_IXUSR)
         (self.root / "logs").mkdir()
         (self.root / "logs" / "5_2_route.log").write_text(case("flow_route.log"))
-        hold = case("flow_hold.rpt")
-        (self.root / "slow_setup.rpt").write_text(case("flow_setup.rpt"))
-        (self.root / "slow_hold.rpt").write_text(hold)
-        (self.root / "fast_setup.rpt").write_text(case("flow_setup.rpt").replace("8.2792", "9.2777"))
-        (self.root / "fast_hold.rpt").write_text(hold.replace("-0.0215", "0.1671"))
+        (self.root / "reports").mkdir()
+        (self.root / "reports" / "6_drc.lyrdb").write_text(case("flow_drc.lyrdb"))
+        setup, hold = case("flow_setup.rpt"), case("flow_hold.rpt")
+        reports = {
+            "slow_setup": setup, "slow_hold": hold, "fast_setup": setup.replace("8.2792", "9.2777"),
+            "fast_hold": hold.replace("-0.0215", "0.1671"),
+            "slow_setup_clk": setup.replace("8.2792", "4882.5"), "slow_hold_clk": hold.replace("-0.0215", "0.4014"),
+            "fast_setup_clk": setup.replace("8.2792", "4883.5"), "fast_hold_clk": hold.replace("-0.0215", "0.1671"),
+            "slow_setup_reset": setup, "fast_setup_reset": setup.replace("8.2792", "9.2777"),
+        }
+        for name, text in reports.items():
+            (self.root / f"{name}.rpt").write_text(text)
         self.env = dict(os.environ,
                         PATH=f"{tools}{os.pathsep}{os.environ['PATH']}",
                         FLOW_HOME=str(self.root),
@@ -149,10 +187,18 @@ class ScriptTest(unittest.TestCase):
         figures = [line for line in result.stdout.splitlines() if " = " in line]
         self.assertEqual(figures, [
             "violations = 4",
+            "drc_errors = 2",
+            "drc_density_errors = 3",
             "setup_slack_slow_ns = 8.2792",
             "hold_slack_slow_ns = -0.0215",
+            "setup_slack_clk_slow_ns = 4882.5000",
+            "hold_slack_clk_slow_ns = 0.4014",
+            "setup_slack_reset_slow_ns = 8.2792",
             "setup_slack_fast_ns = 9.2777",
             "hold_slack_fast_ns = 0.1671",
+            "setup_slack_clk_fast_ns = 4883.5000",
+            "hold_slack_clk_fast_ns = 0.1671",
+            "setup_slack_reset_fast_ns = 9.2777",
         ])
 
     def test_failed_flow_fails(self):
@@ -169,6 +215,18 @@ class ScriptTest(unittest.TestCase):
 
     def test_missing_timing_report_fails(self):
         (self.root / "fast_hold.rpt").unlink()
+        result = self.run_script()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn(" = ", result.stdout)
+
+    def test_missing_drc_report_fails(self):
+        (self.root / "reports" / "6_drc.lyrdb").unlink()
+        result = self.run_script()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn(" = ", result.stdout)
+
+    def test_missing_group_report_fails(self):
+        (self.root / "fast_setup_reset.rpt").unlink()
         result = self.run_script()
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn(" = ", result.stdout)
