@@ -38,12 +38,19 @@ def flat_steps(fractions, ones):
     return firsts, lasts
 
 
-def widest_flat_step(fractions, ones):
-    """Widest flat step, whose width is (points in the run - 1) times the input step."""
+def widest_flat_step(fractions, ones, count=COUNT_CYCLES):
+    """Widest flat step, whose width is (points in the run - 1) times the input step.
+
+    Runs of no ones and of all count ones are left out: where the offset holds the loop at either
+    end, that band is no dead zone of the leak (see end_bands).
+    """
     fractions = np.asarray(fractions, dtype=float)
+    ones = np.asarray(ones)
     firsts, lasts = flat_steps(fractions, ones)
-    widest = int(np.argmax(lasts - firsts))
-    first, last = firsts[widest], lasts[widest]
+    inner = [(first, last) for first, last in zip(firsts, lasts) if 0 < ones[first] < count]
+    if not inner:
+        raise TransferError("the transfer has no flat step between no ones and all ones")
+    first, last = max(inner, key=lambda run: run[1] - run[0])
     step = fractions[1] - fractions[0]
     return {
         "width_pct": round(float(100 * (last - first) * step), 6),
@@ -52,6 +59,17 @@ def widest_flat_step(fractions, ones):
         "ones": int(ones[first]),
     }
 
+
+def end_bands(fractions, ones, count=COUNT_CYCLES):
+    """Widths in % of full scale of the run of no ones from the lowest input and of all ones up to
+    the highest, 0 where the transfer does not start or end there."""
+    fractions = np.asarray(fractions, dtype=float)
+    ones = np.asarray(ones)
+    firsts, lasts = flat_steps(fractions, ones)
+    step = fractions[1] - fractions[0]
+    low = 100 * lasts[0] * step if ones[0] == 0 else 0.0
+    high = 100 * (len(ones) - 1 - firsts[-1]) * step if ones[-1] == count else 0.0
+    return {"low_pct": round(float(low), 6), "high_pct": round(float(high), 6)}
 
 
 def dead_zone(pulse, fs, cell=None, offset=0.0):

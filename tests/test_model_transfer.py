@@ -9,7 +9,8 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, ".."))
 from model.modulator import Loop  # noqa: E402
-from model.transfer import TransferError, dc_transfer, widest_flat_step  # noqa: E402
+from model.pulse import Cell, exponential_pulse  # noqa: E402
+from model.transfer import TransferError, dc_transfer, end_bands, widest_flat_step  # noqa: E402
 
 
 class FlatSteps(unittest.TestCase):
@@ -30,6 +31,33 @@ class FlatSteps(unittest.TestCase):
         print("counts that change at every input give zero width")
         zone = widest_flat_step(np.linspace(0, 1, 5), [0, 1, 2, 3, 4])
         self.assertEqual(zone["width_pct"], 0.0)
+
+    def test_end_runs_are_left_out(self):
+        print("runs of no ones and of all ones are bands of their own, not dead zones")
+        fractions = np.linspace(0, 1, 9)
+        zone = widest_flat_step(fractions, [0, 0, 0, 0, 1, 2, 2, 3, 4], count=4)
+        self.assertAlmostEqual(zone["width_pct"], 12.5)
+        self.assertEqual(zone["ones"], 2)
+        self.assertEqual(end_bands(fractions, [0, 0, 0, 0, 1, 2, 2, 3, 4], count=4),
+                         {"low_pct": 37.5, "high_pct": 0.0})
+        zone = widest_flat_step(fractions, [0, 1, 2, 2, 3, 4, 4, 4, 4], count=4)
+        self.assertAlmostEqual(zone["width_pct"], 12.5)
+        self.assertEqual(end_bands(fractions, [0, 1, 2, 2, 3, 4, 4, 4, 4], count=4),
+                         {"low_pct": 0.0, "high_pct": 37.5})
+        with self.assertRaises(TransferError):
+            widest_flat_step(fractions, [0, 0, 0, 0, 4, 4, 4, 4, 4], count=4)
+
+    def test_negative_offset_gives_a_low_band(self):
+        print("-3 mV of offset: a band of no ones of 3 mV / Rct at the low end, 0.3% dead zones")
+        pulse = exponential_pulse(1.93e-6, 488.28e-6)
+        loop = Loop.of_cell(pulse, 1024, Cell(), -3e-3)
+        fractions, ones = dc_transfer(loop)
+        expected = 100 * 3e-3 / Cell().rct / loop.full_scale
+        bands = end_bands(fractions, ones)
+        print(f"  band {bands['low_pct']:.3f}% against {expected:.3f}%")
+        self.assertAlmostEqual(bands["low_pct"], expected, delta=0.02)
+        self.assertEqual(bands["high_pct"], 0.0)
+        self.assertTrue(0.25 < widest_flat_step(fractions, ones)["width_pct"] < 0.35)
 
     def test_bad_inputs_fail(self):
         print("unequal steps and mismatched counts fail")
