@@ -536,3 +536,99 @@ def search_offset(columns, supply, resolution, rail=0.2):
     if above - below > resolution * (1 + 1e-6):
         raise WaveformError(f"threshold only bracketed to {1e3 * (above - below):.4g} mV")
     return 1e3 * (below + above) / 2
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def integration(columns, supply, after, start_level=0.01, fade=0.9):
+    """The comparator's integration phase after the first clk fall past after.
+
+    Integration starts where the drains' common mode rises through start_level and ends at the
+    first peak of their difference, found where the difference falls below fade times its
+    largest value so far: from there on the latch pair draws on the drains. Returns the peak
+    difference, the mean input over the phase, the common mode at the peak and the two times.
+    """
+    require(columns, ("time", "clk", "drain_p", "drain_n", "inp", "inn"))
+    time = columns["time"]
+    falls = [edge for edge in crossings(time, columns["clk"], supply / 2, False) if edge > after]
+    if not falls:
+        raise WaveformError(f"no clk fall after {after} s")
+
+    common = [(p + n) / 2 for p, n in zip(columns["drain_p"], columns["drain_n"])]
+    difference = [p - n for p, n in zip(columns["drain_p"], columns["drain_n"])]
+    starts = [edge for edge in crossings(time, common, start_level, True) if edge > falls[0]]
+    if not starts:
+        raise WaveformError(f"the drains never rise through {start_level} V after the clk fall")
+    start = starts[0]
+
+    first = next(index for index, moment in enumerate(time) if moment >= start)
+    largest, peak = 0.0, None
+    for index in range(first, len(time)):
+        if abs(difference[index]) > largest:
+            largest, peak = abs(difference[index]), index
+        elif abs(difference[index]) < fade * largest:
+            break
+    else:
+        raise WaveformError("the drain difference has no peak before the record ends")
+    if peak is None or peak == first:
+        raise WaveformError("the drain difference does not grow in the integration")
+
+    level = average(time, [p - n for p, n in zip(columns["inp"], columns["inn"])], start, time[peak])
+    return {"difference": difference[peak], "input": level, "common": common[peak],
+            "start": start, "peak": time[peak]}
+
+
+def common_slope(columns, level, after, span=0.1):
+    """Rate of rise of the drains' common mode through level, from its crossings of level times
+    (1 - span) and (1 + span) after time after."""
+    require(columns, ("time", "drain_p", "drain_n"))
+    time = columns["time"]
+    common = [(p + n) / 2 for p, n in zip(columns["drain_p"], columns["drain_n"])]
+    moments = []
+    for target in ((1 - span) * level, (1 + span) * level):
+        found = [edge for edge in crossings(time, common, target, True) if edge > after]
+        if not found:
+            raise WaveformError(f"the drains' common mode never rises through {target:.3g} V")
+        moments.append(found[0])
+    if not moments[1] > moments[0]:
+        raise WaveformError(f"the drains' common mode does not rise steadily through {level:.3g} V")
+    return 2 * span * level / (moments[1] - moments[0])
+
+
+def decision_noise(plain, loaded, supply, added, temperature, after, gamma=1.0):
+    """Input-referred noise of one decision of the comparator, from its integration phase.
+
+    plain and loaded are the same decision without and with added farads on each drain. The
+    pair charges the drains' capacitance C, so the added load slows the common mode by C / (C +
+    added) at the same level. The gain A at the decision is the drains' peak difference over the
+    input. The drains' reset noise (2 kT / C, differential) and the pair's channel noise
+    integrated on C (4 kT gamma gm t / C^2, with gm t = A C) are referred to the input through A.
+    """
+    if not added > 0 or not temperature > -273.15:
+        raise WaveformError(f"added capacitance {added} F or temperature {temperature} C out of range")
+    phase = integration(plain, supply, after)
+    if abs(phase["input"]) < 1e-6:
+        raise WaveformError(f"input of {phase['input']} V is too small to give a gain")
+    if phase["difference"] * phase["input"] >= 0:
+        raise WaveformError("the drain of the higher input rose faster: the pair or its record is swapped")
+    gain = abs(phase["difference"] / phase["input"])
+
+    level = phase["common"] / 2
+    slope = common_slope(plain, level, phase["start"] - 1e-9)
+    slowed = common_slope(loaded, level, phase["start"] - 1e-9)
+    if not 0 < slowed < slope:
+        raise WaveformError(f"added load did not slow the drains ({slope:.4g} V/s against {slowed:.4g} V/s)")
+    capacitance = added * slowed / (slope - slowed)
+
+    thermal = BOLTZMANN * (temperature + 273.15)
+    reset = 2 * thermal / (gain**2 * capacitance)
+    channel = 4 * thermal * gamma / (gain * capacitance)
+    return {
+        "decision_gain": gain,
+        "integration_cap_ff": 1e15 * capacitance,
+        "integration_ns": 1e9 * (phase["peak"] - phase["start"]),
+        "reset_noise_uv": 1e6 * math.sqrt(reset),
+        "channel_noise_uv": 1e6 * math.sqrt(channel),
+        "decision_noise_uv": 1e6 * math.sqrt(reset + channel),
+    }

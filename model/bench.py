@@ -26,10 +26,12 @@ def main():
         dac_noise = circuit.simulate_noise(corner, "benches/dac_noise.sp", "dac_noise")
         threshold_noise = circuit.simulate_noise(corner, "benches/comparator_noise.sp", "comparator_noise")
         offset = circuit.simulate_offset(corner)
+        decision = circuit.simulate_decision_noise(corner)
 
         # loop model
         print(f"model: running the loop model at {corner.name}", flush=True)
-        results = figures(pulse, offset, dac_noise, threshold_noise)
+        results = figures(pulse, offset, dac_noise, threshold_noise,
+                          decision_noise_v=1e-6 * decision["decision_noise_uv"])
     except FAILURES as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -39,6 +41,8 @@ def main():
     results["dac_noise_exponent"] = dac_noise.exponent
     results["comparator_noise_1hz_uv"] = 1e6 * noise.psd(threshold_noise, 1.0) ** 0.5
     results["comparator_noise_exponent"] = threshold_noise.exponent
+    for name in ("decision_gain", "integration_cap_ff", "integration_ns", "reset_noise_uv", "channel_noise_uv"):
+        results[name] = decision[name]
     window = results.pop("window")
     print(f"model: record of {results['record_cycles']} cycles, {window} window, {time.time() - started:.0f} s")
     for name, value in results.items():

@@ -12,12 +12,14 @@ from model.pulse import Pulse
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from waveform import WaveformError, crossings, read_wrdata, search_offset  # noqa: E402
+from waveform import WaveformError, crossings, decision_noise, read_wrdata, search_offset  # noqa: E402
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 FAILED_RUN = ("simulation(s) aborted", "Timestep too small", "Error on line", "interrupted due to error",
               "Unable to find definition")
 OFFSET_RESOLUTION = 0.25e-3
+DECISION_ADDED_F = 2e-15
+DECISION_AFTER_S = 2e-6
 
 
 class CircuitError(Exception):
@@ -35,6 +37,7 @@ class Corner:
             self.netlist = environment["SIGNOFF_NETLIST"]
             self.name = environment["SIGNOFF_CORNER"]
             self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
             self.vdd_logic = float(environment["SIGNOFF_VDD_LOGIC"])
         except (KeyError, ValueError) as error:
             raise CircuitError(f"bad environment: {error}") from error
@@ -141,5 +144,18 @@ def simulate_offset(corner):
     try:
         columns = read_wrdata(os.path.join(corner.folder, "offset.txt"))
         return 1e-3 * search_offset(columns, corner.vdd, OFFSET_RESOLUTION)
+    except WaveformError as error:
+        raise CircuitError(str(error)) from error
+
+
+def simulate_decision_noise(corner):
+    """Input-referred noise of one comparator decision, from the gain and the integration
+    capacitance of the second decision in the decision bench; returns its figures."""
+    records = ["decision.txt", "decision_loaded.txt"]
+    run_deck(corner, "benches/comparator_decision.sp", "decision", records,
+             replace={"alterparam added=2f": f"alterparam added={DECISION_ADDED_F:g}"})
+    try:
+        plain, loaded = (read_wrdata(os.path.join(corner.folder, record)) for record in records)
+        return decision_noise(plain, loaded, corner.vdd, DECISION_ADDED_F, corner.temp, DECISION_AFTER_S)
     except WaveformError as error:
         raise CircuitError(str(error)) from error

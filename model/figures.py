@@ -5,7 +5,7 @@ import numpy as np
 from model.modulator import Loop, short_density
 from model.pulse import Cell
 from model.spectrum import largest_tone, sndr
-from model.transfer import COUNT_CYCLES, dc_transfer, dead_zone, flat_steps, widest_flat_step
+from model.transfer import COUNT_CYCLES, dc_transfer, dead_zone, end_bands, flat_steps, widest_flat_step
 
 FS_HZ = 1024
 OSR16_HZ = 32
@@ -13,53 +13,77 @@ BAND_HZ = 1.0
 SIGNAL_HZ = 0.125
 RECORD_CYCLES = 2**18
 SEED = 1
+SEEDS = tuple(range(1, 9))
+
+# offsets of the threshold and decision noise seeds from the DAC noise seed
+THRESHOLD_SEED = 100
+DECISION_SEED = 200
 
 # plateaus of the noise-free transfer whose edges are searched for idle tones
 TONE_DENSITIES = (1 / 4, 1 / 3, 1 / 2, 2 / 3, 3 / 4)
 TONE_POINTS = 8
 
 
-def figures(pulse, offset_v, dac_noise, threshold_noise, fs=FS_HZ, cell=None, input_scale=None, seed=SEED):
+def figures(pulse, offset_v, dac_noise, threshold_noise, fs=FS_HZ, cell=None, input_scale=None, seeds=SEEDS,
+            decision_noise_v=0.0):
     """Figures of the loop with the given pulse, comparator offset and noise spectra.
 
     The input is input_scale / 2 + input_scale / 4 sin(2 pi 0.125 t), with input_scale the
-    loop's own full scale unless given.
+    loop's own full scale unless given. SNDR is taken with every noise seed, and the worst is
+    the figure. decision_noise_v is the rms of white threshold noise that each decision adds
+    to the comparator's .noise.
     """
     if dac_noise is None or threshold_noise is None:
         raise ValueError("the figures need both the DAC and the comparator noise spectra")
+    if not seeds:
+        raise ValueError("the figures need at least one noise seed")
     cell = cell or Cell()
     loop = Loop.of_cell(pulse, fs, cell, offset_v)
     scale = loop.full_scale if input_scale is None else input_scale
 
-    # sine input with DAC noise, then with the comparator noise as well
+    # sine input with DAC noise, then with the comparator noise as well, for every seed
     skip = loop.settle_cycles()
     cycles = skip + RECORD_CYCLES
     drive = loop.sine_drive(scale / 2, scale / 4, SIGNAL_HZ, cycles)
-    errors = loop.dac_errors(dac_noise, cycles, seed)
-    thresholds = loop.threshold_noise(threshold_noise, cycles, seed + 1)
-    _, bits = loop.run_series(drive, errors=errors, keep_bits=True)
-    plain = sndr(bits[skip:], fs, SIGNAL_HZ, BAND_HZ)
-    _, bits = loop.run_series(drive, errors=errors, thresholds=thresholds, keep_bits=True)
-    total = sndr(bits[skip:], fs, SIGNAL_HZ, BAND_HZ)
+    plain, total = [], []
+    for seed in seeds:
+        errors = loop.dac_errors(dac_noise, cycles, seed)
+        thresholds = loop.threshold_noise(threshold_noise, cycles, seed + THRESHOLD_SEED)
+        thresholds = thresholds + loop.decision_noise(decision_noise_v, cycles, seed + DECISION_SEED)
+        _, bits = loop.run_series(drive, errors=errors, keep_bits=True)
+        plain.append(sndr(bits[skip:], fs, SIGNAL_HZ, BAND_HZ))
+        _, bits = loop.run_series(drive, errors=errors, thresholds=thresholds, keep_bits=True)
+        total.append(sndr(bits[skip:], fs, SIGNAL_HZ, BAND_HZ))
+    plain_db = np.array([run["sndr_db"] for run in plain])
+    total_db = np.array([run["sndr_db"] for run in total])
 
     # noise-free transfer at OSR 512 and OSR 16
     fractions, ones = dc_transfer(loop)
     zone = widest_flat_step(fractions, ones)
+    bands = end_bands(fractions, ones)
     zone_osr16 = dead_zone(pulse, OSR16_HZ, cell, offset_v)
 
     # idle tones beside the plateau edges
     inputs = tone_inputs(fractions, ones)
-    tones_plain = idle_tones(loop, inputs, None, seed)
-    tones_dithered = idle_tones(loop, inputs, dac_noise, seed)
+    tones_plain = idle_tones(loop, inputs, None, seeds[0])
+    tones_dithered = idle_tones(loop, inputs, dac_noise, seeds[0])
 
     return {
-        "sndr_db": plain["sndr_db"],
-        "sndr_total_db": total["sndr_db"],
+        "sndr_db": float(plain_db.min()),
+        "sndr_total_db": float(total_db.min()),
+        "sndr_db_mean": float(plain_db.mean()),
+        "sndr_db_spread": float(np.ptp(plain_db)),
+        "sndr_total_db_mean": float(total_db.mean()),
+        "sndr_total_db_spread": float(np.ptp(total_db)),
+        "noise_seeds": len(seeds),
+        "decision_noise_uv": 1e6 * decision_noise_v,
         "input_peak_fs": 0.75 * scale / loop.full_scale,
-        "record_cycles": plain["record_cycles"],
-        "window": plain["window"],
+        "record_cycles": plain[0]["record_cycles"],
+        "window": plain[0]["window"],
         "deadzone_osr16_pct": zone_osr16["width_pct"],
         "deadzone_osr512_pct": zone["width_pct"],
+        "offset_band_low_pct": bands["low_pct"],
+        "offset_band_high_pct": bands["high_pct"],
         "idle_tone_plain_dbfs": max(tone["tone_dbfs"] for tone in tones_plain),
         "idle_tone_dithered_dbfs": max(tone["tone_dbfs"] for tone in tones_dithered),
         "fs_hz": fs,

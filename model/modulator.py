@@ -107,6 +107,12 @@ class Loop:
             return None
         return series(spectrum, cycles, 1 / self.period, seed)
 
+    def decision_noise(self, rms, cycles, seed):
+        """White threshold noise in volts, one independent sample per decision."""
+        if not rms >= 0:
+            raise LoopError(f"decision noise of {rms} V rms is not a level")
+        return np.random.default_rng(seed).normal(0.0, rms, cycles)
+
     def run_series(self, drive, errors=None, thresholds=None, count_from=0, keep_bits=False):
         """One run from v = 0 with one drive value per cycle."""
         drive = np.asarray(drive, dtype=float)

@@ -29,6 +29,12 @@ class Figures(unittest.TestCase):
             print(f"  {name} = {value}")
         self.assertTrue(62 < found["sndr_db"] < 72)
         self.assertTrue(60 < found["sndr_total_db"] < found["sndr_db"])
+        self.assertEqual(found["noise_seeds"], 8)
+        self.assertTrue(found["sndr_db"] < found["sndr_db_mean"] <= found["sndr_db"] + found["sndr_db_spread"])
+        self.assertTrue(0 < found["sndr_db_spread"] < 3)
+        self.assertTrue(found["sndr_total_db"] < found["sndr_total_db_mean"])
+        self.assertEqual(found["offset_band_low_pct"], 0.0)
+        self.assertEqual(found["offset_band_high_pct"], 0.0)
         self.assertEqual(found["input_peak_fs"], 0.75)
         self.assertEqual(found["record_cycles"], 2**18)
         self.assertEqual(found["window"], "hann")
@@ -38,6 +44,17 @@ class Figures(unittest.TestCase):
         self.assertEqual(found["fs_hz"], 1024)
         self.assertAlmostEqual(found["pulse_charge_nc"], 0.9414, delta=0.001)
         self.assertAlmostEqual(found["full_scale_ua"], 0.9414 * 1.024, delta=0.002)
+
+    def test_decision_noise_lowers_the_total_only(self):
+        print("0.5 mV of decision noise on two seeds lowers sndr_total_db, not sndr_db")
+        quiet = figures(PULSE, 0.0, DAC, COMPARATOR, seeds=(1, 2))
+        noisy = figures(PULSE, 0.0, DAC, COMPARATOR, seeds=(1, 2), decision_noise_v=0.5e-3)
+        print(f"  {quiet['sndr_total_db']:.2f} dB quiet, {noisy['sndr_total_db']:.2f} dB noisy")
+        self.assertEqual(quiet["sndr_db"], noisy["sndr_db"])
+        self.assertLess(noisy["sndr_total_db"], quiet["sndr_total_db"] - 1.0)
+        self.assertAlmostEqual(noisy["decision_noise_uv"], 500.0)
+        with self.assertRaises(ValueError):
+            figures(PULSE, 0.0, DAC, COMPARATOR, seeds=())
 
     def test_missing_noise_fails(self):
         print("figures without a noise spectrum fail")
