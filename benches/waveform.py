@@ -109,6 +109,39 @@ def loop_figures(columns, supply, logic_supply, start, cycles, guard=1e-6):
     return {"density": ones / cycles, "shifter_errors": errors, "electrode_error_mv": 1e3 * error}
 
 
+def charge_balance(columns, supply, start, cycles, current, rct, cdl):
+    """Charge of one DAC pulse from the cell's charge balance over the cycles of loop_figures.
+
+    Over whole cycles from a rising clk edge, where no pulse flows, the pulses deliver the input
+    current's charge, the change of charge on Cdl and the charge that left through Rct:
+    ones Q = Iin N T + Cdl dV + (integral of V dt) / Rct, with V the electrode against the
+    solution. The ones are the cycles whose q was high, which gated the DAC.
+    """
+    require(columns, ("time", "clk", "q", "electrode", "solution"))
+    if not rct > 0 or not cdl > 0:
+        raise WaveformError(f"cell needs positive Rct and Cdl, got {rct} and {cdl}")
+    time = columns["time"]
+    rising = [edge for edge in crossings(time, columns["clk"], supply / 2, True) if edge >= start]
+    falling = crossings(time, columns["clk"], supply / 2, False)
+    if len(rising) < cycles + 1:
+        raise WaveformError(f"{len(rising)} rising clk edges after {start}, need {cycles + 1}")
+
+    ones = 0
+    for opens, closes in zip(rising[:cycles], rising[1:cycles + 1]):
+        middle = [edge for edge in falling if opens < edge < closes]
+        if len(middle) != 1:
+            raise WaveformError(f"cycle at {opens}: {len(middle)} falling clk edges")
+        ones += sample(time, columns["q"], middle[0] - 1e-6) > supply / 2
+    if ones == 0:
+        raise WaveformError("no pulse in the window")
+
+    first, last = rising[0], rising[cycles]
+    voltage = [electrode - solution for electrode, solution in zip(columns["electrode"], columns["solution"])]
+    change = sample(time, voltage, last) - sample(time, voltage, first)
+    leak = integral(time, voltage, first, last) / rct
+    return {"pulse_charge": (current * (last - first) + cdl * change + leak) / ones, "pulses": ones}
+
+
 def quantizer_figures(columns, supply, reference, start, guard=1e-6, margin=20e-6):
     """Hold, capture and decision errors of the comparator and retimer.
 

@@ -8,7 +8,7 @@ from model import circuit  # noqa: E402
 from model.figures import FS_HZ, short_run  # noqa: E402
 from model.modulator import Loop, LoopError  # noqa: E402
 from model.pulse import Cell, PulseError  # noqa: E402
-from waveform import WaveformError, loop_figures, read_wrdata  # noqa: E402
+from waveform import WaveformError, charge_balance, loop_figures, read_wrdata  # noqa: E402
 
 INPUT_FS = 0.3
 SETTLE_CYCLES = 16
@@ -28,7 +28,9 @@ def main():
         # pulse and offset at the corner
         pulse = circuit.simulate_pulse(corner)
         offset = circuit.simulate_offset(corner)
-        full_scale = Loop.of_cell(pulse, FS_HZ, Cell(), offset).full_scale
+        cell = Cell()
+        charge = Loop.of_cell(pulse, FS_HZ, cell, offset).charge
+        full_scale = charge / PERIOD
         current = INPUT_FS * full_scale
 
         # whole loop on transistors at 30% of the corner's full scale
@@ -36,10 +38,12 @@ def main():
                          replace={".param iin=0.3u": f".param iin={current:.6e}"})
         columns = read_wrdata(os.path.join(corner.folder, "loop.txt"))
         transistors = loop_figures(columns, corner.vdd, corner.vdd_logic, SETTLE_CYCLES * PERIOD, COUNT_CYCLES)
+        balance = charge_balance(columns, corner.vdd, SETTLE_CYCLES * PERIOD, COUNT_CYCLES, current, cell.rct,
+                                 cell.cdl)
 
         # the model over the same decisions
         print(f"agreement: running the loop model at {corner.name}", flush=True)
-        model = short_run(pulse, current, MODEL_SKIP, COUNT_CYCLES, offset)
+        model = short_run(pulse, current, MODEL_SKIP, COUNT_CYCLES, offset, cell=cell)
     except (circuit.CircuitError, WaveformError, PulseError, LoopError, ValueError) as error:
         print(f"agreement bench: {error}", file=sys.stderr)
         return 1
@@ -48,6 +52,12 @@ def main():
         "density_error": abs(model - transistors["density"]),
         "density_model": model,
         "density_transistors": transistors["density"],
+        "ones_model": round(model * COUNT_CYCLES),
+        "ones_transistors": round(transistors["density"] * COUNT_CYCLES),
+        "charge_error_pct": 100 * abs(balance["pulse_charge"] - charge) / charge,
+        "charge_loop_nc": 1e9 * balance["pulse_charge"],
+        "charge_model_nc": 1e9 * charge,
+        "pulses_loop": balance["pulses"],
         "input_ua": 1e6 * current,
         "full_scale_ua": 1e6 * full_scale,
         "offset_mv": 1e3 * offset,
