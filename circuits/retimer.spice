@@ -8,13 +8,10 @@ XM1 clk_n clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1                ; squares up
 XM2 clk_n clk vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1                ; twice the NMOS for the weaker hv hole mobility
 XM3 clk_p clk_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1              ; drives five clock gates and the delay chain
 XM4 clk_p clk_n vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1              ; twice the NMOS for a balanced edge
-Cw1 clk_n vss 4f                                                    ; est. wire load
-Cw2 clk_p vss 4f                                                    ; est. wire load
 
 * reset inverter
 XM5 reset reset_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1          ; drives two NOR inputs only
 XM6 reset reset_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1            ; twice the NMOS
-Cw3 reset vss 3f                                                    ; est. wire load
 
 * master latch, open while clk is low
 XM7 d clk_n master vss sg13_hv_nmos w=0.5u l=0.45u ng=1             ; small pass device, one gate load at 1 kHz
@@ -27,8 +24,6 @@ XM13 hold_p1 master_n vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1      ; keeper, sm
 XM14 master clk_n hold_p1 vdd sg13_hv_pmos w=0.5u l=0.45u ng=1      ; keeper switch, on while clk is high
 XM15 master clk_p hold_n1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1      ; keeper switch, on while clk is high
 XM16 hold_n1 master_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1      ; keeper, small: only holds the node
-Cw4 master vss 3f                                                   ; est. wire load
-Cw5 master_n vss 3f                                                 ; est. wire load
 
 * slave latch, open while clk is high
 XM17 master_n clk_p slave_n vss sg13_hv_nmos w=0.5u l=0.45u ng=1    ; small pass device, two gate loads
@@ -41,8 +36,6 @@ XM23 hold_p2 slave vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1         ; keeper, sm
 XM24 slave_n clk_p hold_p2 vdd sg13_hv_pmos w=0.5u l=0.45u ng=1     ; keeper switch, on while clk is low
 XM25 slave_n clk_n hold_n2 vss sg13_hv_nmos w=0.5u l=0.45u ng=1     ; keeper switch, on while clk is low
 XM26 hold_n2 slave vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1         ; keeper, small: only holds the node
-Cw6 slave_n vss 3f                                                  ; est. wire load
-Cw7 slave vss 2f                                                    ; est. wire load
 
 * output gate
 * A copy of the slave NOR drives q, so the wire to the down-shifter never loads the storage node.
@@ -50,7 +43,6 @@ XM27 q slave_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1               ; q wire, sh
 XM28 q reset vss vss sg13_hv_nmos w=1u l=0.45u ng=1                 ; clears q in reset
 XM29 q reset q_mid vdd sg13_hv_pmos w=4u l=0.45u ng=1               ; two in series, four times the NMOS
 XM30 q_mid slave_n vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1           ; two in series, four times the NMOS
-Cw8 q vss 5f                                                        ; est. wire load
 
 * clock delay chain
 * Only the rising edge is delayed: each stage has one long-L device on the slow side and a short one on
@@ -60,13 +52,10 @@ XM32 delay_a clk_p vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1           ; strong pul
 XC1 delay_a vss cap_cmim w=10u l=10u                                ; about 150 fF sets the first delay
 XM33 delay_b delay_a vss vss sg13_hv_nmos w=2u l=0.45u ng=1         ; strong pull-down: fast reset when clk falls
 XM34 delay_b delay_a vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1         ; weak pull-up, about 2 uA: slow rise, low crowbar
-Cw9 delay_b vss 3f                                                  ; est. wire load
 XM35 delay_c delay_b vss vss sg13_hv_nmos w=0.5u l=2u ng=1          ; long L limits crowbar on the slow input ramp
 XM36 delay_c delay_b vdd vdd sg13_hv_pmos w=1u l=2u ng=1            ; long L limits crowbar on the slow input ramp
-Cw10 delay_c vss 2f                                                 ; est. wire load
 XM37 clk_delayed delay_c vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; one NAND input
 XM38 clk_delayed delay_c vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1     ; twice the NMOS
-Cw11 clk_delayed vss 3f                                             ; est. wire load
 
 * enable gate
 XM39 en_n q gate_m1 vss sg13_hv_nmos w=2u l=0.45u ng=1              ; three in series, tripled for about 50 fF
@@ -77,6 +66,4 @@ XM43 en_n clk_delayed vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1      ; single pul
 XM44 en_n reset_n vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1          ; single pull-up, about 50 fF
 XM45 en en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1                 ; DAC off switches, about 50 fF
 XM46 en en_n vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=1               ; matches the NMOS edge into 50 fF
-Cw12 en_n vss 5f                                                    ; est. wire load
-Cw13 en vss 5f                                                      ; est. wire load
 .ends
