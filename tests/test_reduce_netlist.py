@@ -85,6 +85,17 @@ class Reduction(unittest.TestCase):
         self.assertEqual(lines[-1], ".ends")
 
 
+class Capacitor(unittest.TestCase):
+    def test_mim_passes_through(self):
+        print("checking that a MIM capacitor passes through beside merged devices")
+        text, dropped, fingers, count = reduce_netlist(read_case("reduce_mim.spice"), "stage", GEOMETRY)
+        lines = text.splitlines()
+        self.assertIn("X2 out vss cap_cmim l=10u w=10u", lines)
+        self.assertIn("Cw0 out vss 3.2f", lines)
+        self.assertEqual((dropped, fingers, count), (0, 2, 2))
+        self.assertEqual(lines[-1], ".ends stage")
+
+
 class BadInput(unittest.TestCase):
     def reduce(self, text, cell="core"):
         return reduce_netlist(text, cell, GEOMETRY)
