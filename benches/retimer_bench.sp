@@ -24,8 +24,10 @@ cd d 0 20f    ; wire from the comparator latch
 
 * reset: low for the first two rising edges, then again over edges 15 and 16 from a clk-low time
 * with q high
-vreset reset_src 0 pwl(0 0 {2.2*period} 0 {2.2*period+50n} {vdd} {15.2*period} {vdd}
-+ {15.2*period+50n} 0 {17.2*period} 0 {17.2*period+50n} {vdd})
+* Its edges start on quarter periods, which ngspice holds exactly, to avoid a solver stall at the
+* reset edge on the extracted retimer at fast_hot.
+vreset reset_src 0 pwl(0 0 {2.25*period} 0 {2.25*period+50n} {vdd} {15.25*period} {vdd}
++ {15.25*period+50n} 0 {17.25*period} 0 {17.25*period+50n} {vdd})
 rreset reset_src reset_n 1k
 creset reset_n 0 20f    ; wire from the reset driver
 
