@@ -98,6 +98,14 @@ Two layouts built at once
    of its own. Four builds started together gave the same geometry as one (KLayout's layout
    comparison), and the faults check failed on this before the change.
 
+Metal4 over the middle row of the pair
+   The three pair nets (wide_source, wide_drain, pair_gate) crossed the pair on Metal4 tracks
+   over its middle row, 9.6 um2 over XM1 and XM2D each and 5.9 um2 over XM2H, and over none of
+   the other six units. Metal over a gate moves its threshold slightly, and the unit device XM1
+   is the one whose match matters most. The three nets now cross in the gap between the middle
+   and upper rows and jog down to their tracks beside the guard ring, and the layout script
+   stops unless every unit has the same Metal4 over its gate (0.00 um2 now).
+
 Benches
 -------
 
@@ -134,6 +142,14 @@ Noise of a core that was off
    the two makes them start from the same state and reach the same solution, which reads
    68.8 pA/sqrt(Hz), as on the schematic. The deck also stops when the core carries under 1 uA
    at its operating point or the sweep does not reach 1 Hz.
+
+Pulse record ended at the enable's fall
+   The pulse bench's record, which the model integrates for the pulse charge, ended 2 us after
+   the enable fell. It now runs to 22 us after the fall and prints the charge after the fall:
+   1.6 ppm of the pulse at fast_hot, from a residual of about 10 nA that alternates in sign at
+   each time point (``signoff sim`` of dac_pulse on the extracted core). The pulse charge up to
+   500 us and up to 530 us agreed to five digits at slow_cold and fast_hot, so no model figure
+   moved.
 
 Comparator
 ----------
@@ -310,6 +326,19 @@ Empty route reports
    which cannot tell a clean route from a lost report. The flow script reads the counts from
    the routing log instead, and fails when they are missing.
 
+Setup slack of the reset bound
+   The flow's setup slack (8.28 ns at the slow corner) was that of the reset release, rst_n to
+   the reset pins against its 10 ns bound, because the worst path of all groups was printed. The
+   flow script now also prints each group apart: the clk_logic group has 488,277 ns of setup
+   slack at the slow corner (the decimator's paths start half a period after their edge) and
+   0.40 ns of hold slack, the reset release group 8.28 ns.
+
+DRC of the final GDS
+   The platform's KLayout DRC (sg13g2_minimal) on the final GDS reports 14 errors, all of them
+   global density and fill rules (Activ, Metal1 to Metal5, TopMetal1 and 2), since the flow
+   draws no fill. The flow script counts those apart and prints the others as
+   ``drc_errors``, 0 in the run of 2026-12-24.
+
 Model
 -----
 
@@ -331,6 +360,41 @@ Dead zone at OSR 16 wider than (1 - a) / (1 + a)
    model's own test gives that. The cell gives 10.2% at 32 Hz, because the return-to-zero pulse
    falls in the second half of each period, so the leak acts on it for only part of the period.
 
+SNDR from one noise seed
+   The SNDR figures came from one seed of the DAC and threshold noise series, and a figure
+   quoted to 0.01 dB moves by tenths of a dB from seed to seed. The model now runs eight fixed
+   seeds, reports the worst of them as
+   ``model.sndr_db`` and ``model.sndr_total_db``, and prints their mean and spread. At tt on the
+   schematic comparator the worst is 66.81 dB against 67.60 dB from the first seed alone, the
+   mean 67.36 dB and the spread 0.98 dB.
+
+Decision noise of the comparator
+   The threshold noise held only the comparator's .noise from 1 Hz up, a continuous-time figure
+   that misses the noise of each StrongARM decision. The decision bench now measures the
+   integration phase of one decision: the pair's gain at the decision (the drains' peak
+   difference over the input, 10.2 at tt) and the capacitance that the pair charges (from the
+   slower common-mode slope with 2 fF added to each drain, 16.5 fF). The drains' reset noise,
+   2 kT / C, and the pair's channel noise integrated on C, 4 kT gamma / (A C) with gamma = 1,
+   are referred to the input through A: 69 uV and 314 uV, 321 uV rms in all at tt. Added to the
+   threshold noise it takes ``model.sndr_total_db`` at tt from 66.80 dB to 63.99 dB (worst of
+   eight seeds).
+
+Dead zone counted the offset band
+   An offset of -3 mV holds the loop at no ones until the input exceeds 3 mV / Rct, a run of
+   0.62% of full scale at the low end of the transfer that the widest-step figure took for a
+   dead zone, over the 0.5% maximum on a healthy loop. Runs of no ones and of all ones are now
+   left out of the dead zones and printed as ``model.offset_band_low_pct`` and
+   ``model.offset_band_high_pct``. The -3 mV case is a model test: band 0.620% against
+   0.622% from the offset, dead zone 0.30%.
+
+Pulse charge of the loop
+   The agreement's density matches to one count, 0.0078, and the model's charge could miss by
+   about 7% and still pass. The agreement bench now also takes the loop's charge per pulse from
+   its own charge balance over the same 128 cycles (Iin N T, plus Cdl times the electrode's
+   change, plus the integral of the electrode voltage over Rct, over the count of pulses) and
+   compares it with the model's pulse charge. At tt on the schematic comparator and retimer they
+   differ by 0.024% (0.93728 nC against 0.93751 nC), with 39 ones in the loop and 38 in the
+   model.
 
 CI run time
 -----------
