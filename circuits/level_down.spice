@@ -8,27 +8,20 @@
 * bit path, two stages
 XM1 bit_n bit vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1                  ; small: sees the full 3 V input as drive
 XM2 bit_n bit vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1        ; only 1.08 V of drive at slow_cold, about 12 uA
-Cw1 bit_n vss 3f                                                        ; est. wire load
 XM3 bit_logic bit_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1            ; 1.08 V of drive, about 13 uA into 10 fF
 XM4 bit_logic bit_n vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1  ; four times the NMOS to match at 1.08 V
-Cw2 bit_logic vss 5f                                                    ; est. wire load
 
 * clk path, three stages
 XM5 clk_n clk vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1                  ; small: sees the full 3 V input as drive
 XM6 clk_n clk vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1        ; only 1.08 V of drive at slow_cold, about 12 uA
-Cw3 clk_n vss 3f                                                        ; est. wire load
 XM7 clk_p clk_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1                ; drives the last stage only
 XM8 clk_p clk_n vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1      ; four times the NMOS to match at 1.08 V
-Cw4 clk_p vss 3f                                                        ; est. wire load
 XM9 clk_logic clk_p vss vss sg13_hv_nmos w=1u l=0.45u ng=1              ; doubled for the decimator clock input
 XM10 clk_logic clk_p vdd_logic vdd_logic sg13_hv_pmos w=4u l=0.45u ng=1 ; four times the NMOS to match at 1.08 V
-Cw5 clk_logic vss 5f                                                    ; est. wire load
 
 * reset path, two stages
 XM11 reset_b reset_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1           ; small: sees the full 3 V input as drive
 XM12 reset_b reset_n vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 ; only 1.08 V of drive at slow_cold, about 12 uA
-Cw6 reset_b vss 3f                                                      ; est. wire load
 XM13 reset_logic_n reset_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1       ; doubled for the decimator's reset buffer tree
 XM14 reset_logic_n reset_b vdd_logic vdd_logic sg13_hv_pmos w=4u l=0.45u ng=1 ; four times the NMOS to match at 1.08 V
-Cw7 reset_logic_n vss 5f                                                ; est. wire load
 .ends
