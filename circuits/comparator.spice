@@ -46,19 +46,4 @@ XMbufdp d hold_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; minimum-length, drives
 XMbufdn d hold_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum-length, drives about 10 fF of flip-flop input
 XMbufnp d_n hold_p vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; minimum-length, drives about 10 fF of flip-flop input
 XMbufnn d_n hold_p vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum-length, drives about 10 fF of flip-flop input
-
-* estimated wire load
-Cwsource source vss 1f ; est. wire load
-Cwtail tail vss 3f ; est. wire load
-Cwdrainp drain_p vss 2f ; est. wire load
-Cwdrainn drain_n vss 2f ; est. wire load
-Cwoutp out_p vss 3f ; est. wire load
-Cwoutn out_n vss 3f ; est. wire load
-Cwmidp mid_p vss 1f ; est. wire load
-Cwmidn mid_n vss 1f ; est. wire load
-Cwholdp hold_p vss 2f ; est. wire load
-Cwholdn hold_n vss 2f ; est. wire load
-Cwclk clk vss 10f ; est. wire load, clock line from the phase generator
-Cwclockb clock_b vss 2f ; est. wire load
-Cwclock clock vss 5f ; est. wire load
 .ends comparator
