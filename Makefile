@@ -25,7 +25,7 @@ unit: venv
 	$(PYTHON) tests/run_tests.py
 
 # drawn blocks
-DRAWN := dac_core
+DRAWN := dac_core comparator
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py

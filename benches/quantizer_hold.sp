@@ -5,12 +5,16 @@ Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd_logic}
 
 * clock starts high so that the first edge is a decision
-Vclk clk_source 0 pulse({vdd} 0 100u 100n 100n 488.18u 976.5625u)
+* The first fall at 2^-13 s keeps every later edge exact in ngspice's time arithmetic. With a 100 us
+* delay the extracted comparator stalled at rising edge 8 (7.9125 ms).
+Vclk clk_source 0 pulse({vdd} 0 122.0703125u 100n 100n 488.18u 976.5625u)
 Rclk clk_source clk 1k
+Cclk clk 0 20f ; wire from the clock generator
 
 * power-on reset, released before the first decision
 Vreset reset_source 0 pwl(0 0 50u 0 50.1u {vdd})
 Rreset reset_source reset_n 1k
+Creset reset_n 0 20f ; wire from the reset driver
 
 * reference buffer output
 Vref vref_source 0 1.0
@@ -18,7 +22,7 @@ Rref vref_source vref 10k
 Cref vref 0 100p
 
 * electrode 5 mV above and below the reference, three clock periods a cycle, moving mid-phase
-Vsolution solution 0 pulse(0.995 1.005 344u 1u 1u 1463.84u 2929.6875u)
+Vsolution solution 0 pulse(0.995 1.005 366.0703125u 1u 1u 1463.84u 2929.6875u)
 Rct solution electrode 500k
 Cdl solution electrode 0.32u
 
