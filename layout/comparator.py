@@ -48,7 +48,7 @@ def span(l, ng=1):
 
 
 class Twin:
-    """A device on the left and its mirror image on the right; strip i on the left faces strip ng - i."""
+    """A device on the left and its mirror image on the right, where strip i faces strip ng - i."""
 
     def __init__(self, kind, x, y, w, l, ng=1, rotation=0):
         width = span(l, ng)
