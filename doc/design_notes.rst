@@ -106,6 +106,54 @@ Metal4 over the middle row of the pair
    and upper rows and jog down to their tracks beside the guard ring, and the layout script
    stops unless every unit has the same Metal4 over its gate (0.00 um2 now).
 
+Implant spacing between the comparator pair's rows
+   DRC first reported six pSD.b errors (0.31 um) at the centre line of the input pair. Each
+   PCell draws its own pSD 0.4 um beyond its active area, and the two rows are 1 um apart. One
+   pSD shape now covers both rows.
+
+Gate poly past the regeneration device
+   Gat.b (0.18 um) failed between the comparator's reset switches' gate pad and the
+   regeneration device below them, because the PCell's gate poly runs 0.18 um past the active
+   area on the side away from the pad. The reset switches now sit 0.1 um higher.
+
+Contacts where two substrate ties meet
+   Cnt.b failed where two PCell tap pieces abutted (the comparator's vertical ptap bars at its
+   vss rail, the down-shifter's ring corners), because their contact grids came within 0.16 um
+   of each other. The side pieces now stop short of the bars and are joined on Metal1, or on
+   plain Activ, pSD and Metal1 in the down-shifter's rings, so each ring stays closed.
+
+Estimated wire loads left in the retimer
+   LVS refused the first retimer layout because the subcircuit still held its estimated wire
+   loads, which are ideal capacitors. They were removed from each drawn block. The extracted
+   retimer carries 103.6 fF of wiring against the 48 fF that they estimated, the down-shifter
+   19.2 fF against 27 fF.
+
+Small metal areas in the retimer
+   DRC reported M1.d (0.09 um2) on contact strips between two series devices of 0.5 um, which
+   carry no wire, and M2.d and M3.d (0.144 um2) on drops a few tenths of a micron long. Such
+   strips are now drawn 50 nm longer at each end, short drops are stretched to 0.75 um and every
+   track is at least 0.4 um long. M1.b notches at the tap-ring corners went once the ring bars
+   used the PCells' own 0.08 um inset.
+
+Down-shifter chains coupled through Metal2
+   At a pitch of 2.2 um between columns, the clk input wire ran 0.37 um from bit_logic and the
+   clk_logic output from reset_n, with 0.9 fF of coupling on each pair. The three chains are now
+   1 um further apart, which brings both couplings to 0.23 fF, and the cell is 25.0 um wide.
+
+Offset weight of a drain node
+   A Metal1 detour of 0.89 fF on drain_p moved the extracted comparator's offset at tt from
+   +0.375 mV to -4.875 mV, about 5.9 mV per fF, twice the 2.7 mV per fF that the plan
+   estimated. The same detour on out_p (0.93 fF) moved it by 2.5 mV. The planted fault
+   ``comparator_detour`` therefore adds 1.15 fF to drain_p: -6.375, -5.625 and -7.375 mV at tt,
+   slow_cold and fast_hot on Magic's netlist, inside the search's 16 mV.
+
+Stale layout after making the fault patch
+   The first run of signoff/comparator.toml failed its own offset row at every corner (-5.6 to
+   -7.4 mV), and the faults check reported that the row failed without the fault. The patch had
+   been made by building the detoured layout and reverting the script, which left the detoured
+   GDS in build/, and signoff judges the GDS as it finds it. A fault patch is now followed by
+   ``make -B`` of the layout before any run.
+
 Benches
 -------
 
@@ -198,6 +246,14 @@ Stall in the crossing runs
    change that does not touch the comparator's netlist but moves the solver's path. With
    ``gmin=1e-11``, as in the loop benches, it ran at all six corners.
 
+Hold bench stall with the extracted comparator
+   With the comparator extracted, ``quantizer_hold`` at tt stopped at 7.9125 ms with 'timestep
+   too small' at rising clk edge 8, like the loop stalls below. With the clock's first fall at
+   2^-13 s, as in the loop decks, tt and fast_hot ran through, but slow_cold stopped at
+   18.677 ms with 'trouble with node "reset_n"'. The bench drove clk and reset_n through 1 kOhm
+   with no wire capacitance. A 20 fF wire on each, as the offset bench has, ran all three
+   corners.
+
 Retimer and down-shifter
 ------------------------
 
@@ -224,6 +280,28 @@ Negative clock-to-q delay
    sides, and the retimer's own clock inverters switch before the 50 ns bench edge reaches that
    level, so q crosses first. No row reads the figure, and a limit on it would need a threshold
    that follows the inverters.
+
+Stall at the reset edge on the extracted retimer
+   On the reduced extraction, ``retimer_bench`` at fast_hot stopped at 14.84 ms with 'timestep
+   too small', 'trouble with node "clk"', where reset_n starts to fall at 15.2 clock periods.
+   Magic's own netlist of the same layout ran through, and a 10 pS gmin stopped at the same
+   point. The reset edges now start at 2.25, 15.25 and 17.25 periods, and the bench runs through
+   at every corner on the schematic, Magic's netlist and the reduced one, with the schematic's
+   figures unchanged.
+
+Clock-to-q delay positive once extracted
+   ``retimer_bench.clk_to_q_ns`` reads +0.19, +0.59 and +0.18 ns on the extracted retimer at tt,
+   slow_cold and fast_hot, against -0.72, -0.46 and -0.64 ns on the schematic. The wiring of
+   clk_n and clk_p (16 and 23 fF) slows the retimer's own clock inverters, so q now crosses
+   after the bench's clk midpoint. The gate margin grows from 97.9 ns to 111.2 ns at tt.
+
+Leakage depends on which end is the drain
+   At fast_hot, ``retimer_bench.idd_na`` reads 7.76 nA on Magic's netlist of the retimer and
+   7.34 nA on the reduced one, while tt and slow_cold agree within 0.1%. The reduction writes
+   each finger with its drain and source in name order and exchanges the junctions to match, and
+   Magic's netlist with only that exchange made also gives 7.34 nA. So the kit's hv model leaks
+   differently at ff and 70 C when drain and source are exchanged, and the reduction is exact
+   only up to this. No row reads idd.
 
 Whole loop
 ----------
