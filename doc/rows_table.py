@@ -12,7 +12,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/feedback_dac.toml", "signoff/dac_core.toml")
+CONFIGS = ("signoff/feedback_dac.toml", "signoff/dac_core.toml", "signoff/comparator.toml", "signoff/retimer.toml",
+           "signoff/level_down.toml")
 BUILD = "build/signoff"
 OUT = "doc/rows.rst"
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -21,13 +22,13 @@ SOURCES = (
     ("dac_*", "extracted"),
     ("model", "model"),
     ("agreement", "model"),
-    ("loop", "schematic, extracted DAC core"),
-    ("loop_full", "schematic, extracted DAC core"),
-    ("loop_powerup", "schematic, extracted DAC core"),
-    ("comparator_*", "schematic"),
-    ("quantizer_hold", "schematic"),
-    ("retimer_bench", "schematic"),
-    ("level_down_bench", "schematic"),
+    ("loop", "extracted"),
+    ("loop_full", "extracted"),
+    ("loop_powerup", "extracted"),
+    ("comparator_*", "extracted"),
+    ("quantizer_hold", "extracted"),
+    ("retimer_bench", "extracted"),
+    ("level_down_bench", "extracted"),
     ("decimator_bench", "RTL in Icarus"),
     ("decimator_flow", "routed, OpenSTA"),
 )

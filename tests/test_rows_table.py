@@ -73,7 +73,7 @@ class KnownTable(TableRun):
         self.assertEqual(self.entry("model_sndr")[2], ">= 58 dB")
         self.assertEqual(self.entry("decimator_bench_failures")[2:], ["<= 0", "0", "", "", "RTL in Icarus"])
         self.assertEqual(self.entry("decimator_setup_slack_slow")[3], "-0.02150")
-        self.assertEqual(self.entry("loop_electrode_error")[6], "schematic, extracted DAC core")
+        self.assertEqual(self.entry("loop_electrode_error")[6], "extracted")
         self.assertEqual(self.entry("pulse_current_extracted")[6], "extracted")
 
     def test_stretch_row(self):
@@ -203,10 +203,9 @@ class MissingInput(TableRun):
 class Sources(unittest.TestCase):
     def test_source_of_each_bench(self):
         cases = {"dac_pulse": "extracted", "dac_noise": "extracted", "model": "model", "agreement": "model",
-                 "loop": "schematic, extracted DAC core", "loop_full": "schematic, extracted DAC core",
-                 "loop_powerup": "schematic, extracted DAC core", "comparator_offset": "schematic",
-                 "comparator_noise": "schematic", "quantizer_hold": "schematic", "retimer_bench": "schematic",
-                 "level_down_bench": "schematic", "decimator_bench": "RTL in Icarus",
+                 "loop": "extracted", "loop_full": "extracted", "loop_powerup": "extracted",
+                 "comparator_offset": "extracted", "comparator_noise": "extracted", "quantizer_hold": "extracted",
+                 "retimer_bench": "extracted", "level_down_bench": "extracted", "decimator_bench": "RTL in Icarus",
                  "decimator_flow": "routed, OpenSTA"}
         for bench, text in cases.items():
             row = Row("row", f"{bench}.figure", "", "", 0, None, ["tt"], 0, "worst", False)
