@@ -3,6 +3,10 @@ Whole loop power-up with the clock parked high
 .include benches/loop_surroundings.inc
 .csparam vsup={vdd}
 
+* Tight truncation control as well: with first-order gear alone the solver stalled at fast_hot
+* 12 us into the supply ramp.
+.option trtol=1
+
 * supplies ramp in 100 us
 Vdd vdd 0 pwl(0 0 100u {vdd})
 Vlogic vdd_logic 0 pwl(0 0 100u {vdd_logic})

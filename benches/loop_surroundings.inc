@@ -23,7 +23,8 @@ Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic reset_logic_
 Xreset_tree reset_tree reset_logic_n vdd_logic 0 sg13g2_buf_1
 Xcapture captured captured_n clk_logic bit_logic capture_reset vdd_logic 0 sg13g2_dfrbp_1
 
-* Tight truncation control: with the default trtol the solver stalls at the clock source's corners.
-* A 10 pS junction shunt in place of the default 1 pS stops the stall that the extracted DAC core
-* brought back at fast_hot. It carries at most 36 pA a junction, against the 0.3 uA input.
-.option trtol=1 gmin=1e-11
+* First-order gear: with every block extracted, second-order gear stalled ('timestep too small')
+* about 25 ns into a falling clk edge in most loop runs, at edges that moved with any change of
+* netlist or options. A 10 pS junction shunt in place of the default 1 pS stops an earlier stall at
+* fast_hot. It carries at most 36 pA a junction, against the 0.3 uA input.
+.option maxord=1 gmin=1e-11

@@ -153,13 +153,18 @@ Performance
 -----------
 
 The table holds every row of the specification and the project's own rows. Figures marked
-"extracted" simulate the drawn DAC core with its extracted capacitances, with the other blocks
-from their schematics. The whole-loop and DAC benches read Magic's extraction with the shorted
-dummies dropped and the parallel fingers merged, which gives the same circuit in fewer devices,
-and the core's own configuration simulates Magic's netlist as it is. "model" figures come from the Python loop model of the modulator, fed at
-each corner with the pulse, the .noise spectra and the comparator offset simulated at that
-corner. Every noise figure is a .noise estimate of the continuously biased circuit and takes no
-credit for power cycling, because ngspice's devices are silent in transient.
+"extracted" simulate the drawn blocks with their extracted capacitances. In the whole-loop and
+block benches each block is Magic's extraction with the shorted dummies dropped and the parallel
+fingers merged, which gives the same circuit in fewer devices, and each block's own configuration
+simulates Magic's netlist as it is. The wire loads between the blocks are still estimates, since
+the top level is not drawn. "model" figures come from the Python loop model of the modulator,
+fed at each corner with the pulse, the .noise spectra, the comparator offset and the decision
+noise simulated at that corner. Every noise figure is a .noise estimate of the continuously
+biased circuit and takes no credit for power cycling, because ngspice's devices are silent in
+transient. The SNDR rows are the worst of eight fixed noise seeds, and the model bench prints
+their mean and spread beside them.
+
+DECISION_NOISE
 
 .. include:: rows.rst
 
@@ -197,14 +202,23 @@ itself.
 Layout
 ------
 
-The DAC core is drawn by layout/dac_core.py from the kit's PCells. The 1:8 pair is a
-common-centroid array with dummies and a guard ring, the PMOS mirror and output devices share
-one interdigitated row with end dummies, and the five resistor runs lie between two dummy runs.
-The cell is 125.5 um by 92.3 um. The other blocks are not drawn yet.
+Every analog block is drawn by its own script in layout/ from the kit's PCells. The DAC core's
+1:8 pair is a common-centroid array with dummies and a guard ring, with no Metal4 over any unit's
+gate, the PMOS mirror and output devices share one interdigitated row with end dummies, and the
+five resistor runs lie between two dummy runs. The comparator's input pair is two rows of four
+fingers a side in ABBA/BAAB order with end dummies, and its latch, regeneration pair and reset
+switches are mirror images about the pair's axis, so the wiring of drain_p and drain_n, and of
+out_p and out_n, matches within 0.1 fF. The retimer and the down-shifter are rows of PMOS over
+NMOS, the down-shifter's PMOS in their own n-well on vdd_logic. The README's Layout section
+lists each block's size, wiring capacitance, DRC and LVS.
 
 .. figure:: dac_core_layout.png
 
    DAC core layout, generated from the GDS by layout/plot_layout.py.
+
+.. figure:: comparator_layout.png
+
+   Comparator layout, generated from the GDS by layout/plot_layout.py.
 
 Long run
 --------
@@ -217,8 +231,8 @@ the reference sinc2 of the retimer's bits, no capture error and no failure (``ma
 Limitations
 -----------
 
-- Only the DAC core is drawn. The comparator, retimer and down-shifter are simulated from their
-  schematics with estimated wire loads.
+- Each analog block is drawn on its own, and the top level is not. The wires between the blocks
+  are estimated loads in circuits/feedback_dac.spice.
 - The decimator passes the stock OpenROAD flow on its own. It is not yet placed beside the
   analog blocks.
 - The conversion gain is untrimmed. It lies about 17% below its typical value at the slow corner

@@ -366,6 +366,22 @@ Loop time-out in CI
    ``loop`` at slow_cold was still running after its 15-minute time-out and CI failed. The loop
    benches now have 30 minutes (20 for ``loop_powerup``) and the agreement bench 40.
 
+Stalls with every block extracted
+   With the comparator, retimer and down-shifter extracted as well as the DAC core, second-order
+   gear stopped with 'timestep too small' in six of the ten loop-type runs (loop at tt and
+   fast_hot, loop_full at tt, the agreement loop at tt and fast_hot, loop_powerup at tt), each
+   about 25 ns into a falling clk edge, at 6.25e-18 s steps. The point is chaotic: at the
+   agreement's fast_hot stall at 610.375 us, replacing any one block by its schematic, putting
+   back Magic's full netlist, or moving gshunt by 0.01% each ran through it, as did trtol,
+   reltol, abstol, chgtol, vntol, gmin and maxord changes. First-order gear (maxord=1) with the
+   default trtol ran all ten runs through and gives the same figures as second-order gear with
+   trtol=1 where both finish (tt loop: density 0.3203 in both, electrode error 2.521 mV against
+   2.520 mV) in about the same time, because it takes 24% fewer time points. The loop decks now
+   use it. loop_powerup, which then stalled at fast_hot 12 us into its supply ramp, also keeps
+   trtol=1. With trtol=20 the loop took 38% fewer time points, but the agreement loops at
+   slow_cold and fast_hot stalled at 77.3 ms and 65.1 ms, so it was not taken. reltol=1e-3
+   stalled within 7 ms.
+
 Long run through the decimator
 ------------------------------
 

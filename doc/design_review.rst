@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and again after the first blocks met their
-rows on the schematic (R10 to R14). Each finding below was worked out by hand arithmetic or a
+rows on the schematic (R10 to R14), and once more before the comparator, retimer and down-shifter
+were drawn (R15 to R18). Each finding below was worked out by hand arithmetic or a
 behavioural model, and the plan was changed before the work it concerns. No limit of the
 specification was eased. The last column names the bench or row that now covers the case.
 
@@ -153,6 +154,35 @@ specification was eased. The last column names the bench or row that now covers 
      - The faults check with ``lost_cascode_bias`` (failing ``supply_charge_shift``),
        ``mirror_decade_slip`` (failing ``model_sndr``) and the layout fault
        ``shorted_resistor_run`` (failing ``pulse_current_extracted``).
+   * - R15
+     - CI time. The specification rows took about 137 core-minutes, the offset search 58 of them.
+       An extracted comparator in every offset trial and all four blocks extracted in the loop
+       benches could take CI past 30 minutes.
+     - high
+     - Every drawn block is simulated in the models configuration from a reduced netlist (shorted
+       dummies dropped, parallel fingers merged). The offset search is the first bench to make
+       faster, then the loop decks, never with fewer rows.
+     - CI's printed time for each configuration (README, Running it).
+   * - R17
+     - A 20 fF detour on a regenerative node gives 17 to 54 mV of offset, outside the search's
+       16 mV, so the search fails to bracket and the planted fault counts as a broken run, not
+       a caught one. 20 fF is also about 230 um of Metal1, no plausible slip.
+     - high
+     - The planted detour is about 16 um of Metal1, 1.15 fF on drain_p alone.
+     - The fault ``comparator_detour`` in signoff/comparator.toml: the offset reads -6.4, -5.6 and
+       -7.4 mV at tt, slow_cold and fast_hot, bracketed, against the row's -1 mV to +1 mV, with
+       DRC clean and LVS matching.
+   * - R18
+     - 0.1 fF on each of two node pairs is 0.54 mV alone. With kickback into vref, the previous
+       decision and the search's 0.25 mV grid, a healthy layout could read 0.6 mV and fail a
+       0.5 mV band, and the fault would then catch nothing.
+     - medium
+     - The band on the extracted systematic offset is -1 mV to +1 mV, after the schematic's
+       nominal offset was measured first.
+     - The schematic reads +0.125 mV at all three corners (``signoff sim`` of comparator_offset
+       with no mismatch); row ``comparator_systematic_offset`` on Magic's netlist of the drawn
+       comparator; the wiring differences of drain_p/drain_n and out_p/out_n from
+       layout/wiring_balance.py.
    * - D1
      - After reset the decimator's combs hold zero, so the first word of a constant density
        of 0.5 reads 65,536 where the settled word is 131,072. If valid pulses for that word, a

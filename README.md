@@ -73,32 +73,45 @@ with every figure is doc/datasheet.rst.
 | Block | File | Function |
 |---|---|---|
 | dac_core | circuits/dac_core.spice, layout/dac_core.py | PTAT core (NMOS pair 1:8 in weak inversion, rppd resistor, PMOS mirror), NMOS and wide-swing PMOS cascodes, start-up device, cascoded output mirror, off switches |
-| comparator | circuits/comparator.spice | PMOS-input StrongARM that resets while clk is high and decides at the falling edge, NOR SR latch that holds through the reset |
-| retimer | circuits/retimer.spice | static master-slave flip-flop on the rising edge with asynchronous clear, delayed clock, RTZ gate en = q AND delayed clk |
-| level_down | circuits/level_down.spice | hv inverters on vdd_logic for the bit, the inverted clock and the reset |
+| comparator | circuits/comparator.spice, layout/comparator.py | PMOS-input StrongARM that resets while clk is high and decides at the falling edge, NOR SR latch that holds through the reset |
+| retimer | circuits/retimer.spice, layout/retimer.py | static master-slave flip-flop on the rising edge with asynchronous clear, delayed clock, RTZ gate en = q AND delayed clk |
+| level_down | circuits/level_down.spice, layout/level_down.py | hv inverters on vdd_logic for the bit, the inverted clock and the reset |
 | decimator | rtl/decimator.sv, flow/ | sinc2 by 512 on clk_logic: two 19-bit integrators, a 9-bit phase counter, two combs at 2 Hz; stock OpenROAD flow on sg13g2_stdcell |
 | top level | circuits/feedback_dac.spice | connects the four analog blocks, included by the whole-loop benches |
 | model | model/ | Python model of the loop: the cell integrated exactly between decisions, the simulated pulse, DAC noise from .noise, the comparator's offset and .noise as threshold |
 
 ## Layout
 
-The DAC core is drawn by layout/dac_core.py, a short KLayout Python script that places the
-kit's PCells and wires them with straight segments. The 1:8 pair is a common-centroid 3 by 3
-array of four-finger devices (12 um by 2 um fingers) with the unit device XM1 in its centre,
-ringed by dummies and a ptap guard ring. The PMOS mirror and output devices share one interdigitated row with dummies
-at its ends, and the five 23.2 um rppd runs lie side by side between two dummy runs. The other
-blocks are not drawn yet and are simulated from their schematics with estimated wire loads.
+Every analog block is drawn by a short KLayout Python script in layout/ that places the kit's
+PCells and wires them with straight segments (layout/draw.py holds the shared drawing helpers).
+`make layout` writes build/gds/CELL.gds for each block.
+
+- dac_core: the 1:8 pair is a common-centroid 3 by 3 array of four-finger devices (12 um by
+  2 um fingers) with the unit device XM1 in its centre, ringed by dummies and a ptap guard ring.
+  No Metal4 crosses a unit's gate, which the script checks. The PMOS mirror and output devices
+  share one interdigitated row with dummies at its ends, and the five 23.2 um rppd runs lie side
+  by side between two dummy runs.
+- comparator: the input pair is two rows of four 4 um fingers a side in ABBA/BAAB order with end
+  dummies, in one n-well with its own ntap ring. The latch pair, the regeneration pair, the reset
+  switches and the NOR latch are mirror images about the pair's axis, and the clock buffers sit
+  off the axis and drive both halves by equal Metal4 branches. The wiring of drain_p and drain_n,
+  and of out_p and out_n, matches within 0.1 fF (`python3 layout/wiring_balance.py
+  build/extracted/comparator.spice`).
+- retimer: an NMOS row in a ptap ring under a PMOS row in one n-well with an ntap ring,
+  series stacks on shared diffusion, the 150 fF delay capacitor beside its first delay stage.
+- level_down: one column of hv inverters a stage, the PMOS in their own n-well on vdd_logic,
+  at least 1.62 um inside the cell edge. A vdd well placed beside the cell must keep the kit's
+  1.8 um spacing between wells on different nets.
 
 ![DAC core layout](doc/dac_core_layout.png)
+![Comparator layout](doc/comparator_layout.png)
 
-The picture is generated from the GDS by layout/plot_layout.py (`make doc/dac_core_layout.png`).
+The pictures are generated from the GDS by layout/plot_layout.py (`make doc/CELL_layout.png`).
+The figures below come from `signoff run` of each block's own configuration in CI (see Results),
+on Magic's extraction of the drawn cell. The kit's KLayout deck ran without its density and
+antenna rules.
 
-| Item | Value |
-|---|---|
-| Cell size | 125.5 um by 92.3 um (11,585 um2) |
-| Extracted wiring capacitance | 370 fF |
-| DRC (kit's KLayout deck) | 0 errors, density and antenna rules not run |
-| LVS | 35 devices and 5 ports match |
+LAYOUT_TABLE
 
 ## Results
 
