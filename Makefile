@@ -49,13 +49,23 @@ doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< $@
 
 # unit tests, then every configuration, then what is still open
+# The configurations run side by side, each into its own log, since the small ones would otherwise
+# wait for the models configuration. Each log is printed whole once all have ended.
 test: unit netlist
-	@status=0; \
+	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( start=$$(date +%s); \
+		  $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+		  echo "== $$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		start=$$(date +%s); \
-		$(SIGNOFF) run $$config || status=1; \
-		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \

@@ -12,6 +12,9 @@ Vout out 0 1.0
 
 Xdac vdd 0 en en_n out dac_core
 
+* First-order gear: second-order gear stalled in the start-up of the first pulse at fast_hot.
+.option maxord=1
+
 .control
 set wr_singlescale
 set wr_vecnames

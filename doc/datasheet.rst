@@ -164,7 +164,25 @@ biased circuit and takes no credit for power cycling, because ngspice's devices 
 transient. The SNDR rows are the worst of eight fixed noise seeds, and the model bench prints
 their mean and spread beside them.
 
-DECISION_NOISE
+Decision noise
+~~~~~~~~~~~~~~
+
+A StrongARM decision also carries the wideband noise of its integration phase, which the
+comparator's .noise from 1 Hz up does not hold. The model bench estimates it from one decision
+at the corner (benches/comparator_decision.sp, extracted comparator loaded by the retimer):
+
+- The gain A at the decision is the drains' peak difference over the input, at 1 mV of input.
+- The capacitance C that the pair charges follows from the drains' common-mode slope, once as
+  drawn and once with 2 fF added to each drain: C = 2 fF times the slower slope over the
+  difference of the slopes.
+- The drains' reset noise (2 kT / C, differential) and the pair's channel noise integrated on C
+  over the integration time (4 kT gamma / (A C), with gamma = 1, above the 0.6 to 0.9 of weak
+  to strong inversion) are referred to the input through A.
+
+The sum is added to the comparator's .noise as white threshold noise, one independent sample a
+decision, in ``model.sndr_total_db``.
+
+DECISION_TABLE
 
 .. include:: rows.rst
 

@@ -199,6 +199,13 @@ Pulse record ended at the enable's fall
    500 us and up to 530 us agreed to five digits at slow_cold and fast_hot, so no model figure
    moved.
 
+Enable bench stall after the pair tracks moved
+   With the DAC core's pair nets rerouted between its rows, ``dac_enable`` at fast_hot stopped
+   with 'timestep too small' 0.7 us into the start-up of the first pulse, with trouble at en.
+   First-order gear, as in the offset and loop benches, or trtol=1 each ran it through. The bench
+   now uses first-order gear: the settling time reads 5.65 us at tt and 6.76 us at slow_cold
+   against 5.54 us and 6.55 us with second-order gear, with the same overshoot.
+
 Comparator
 ----------
 
