@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import circuit  # noqa: E402
@@ -25,21 +26,24 @@ def main():
     try:
         corner = circuit.Corner()
 
-        # pulse and offset at the corner
+        # pulse at the corner, then the offset search beside the whole loop
         pulse = circuit.simulate_pulse(corner)
-        offset = circuit.simulate_offset(corner)
         cell = Cell()
-        charge = Loop.of_cell(pulse, FS_HZ, cell, offset).charge
+        charge = Loop.of_cell(pulse, FS_HZ, cell).charge
         full_scale = charge / PERIOD
         current = INPUT_FS * full_scale
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            searching = pool.submit(circuit.simulate_offset, corner)
 
-        # whole loop on transistors at 30% of the corner's full scale
-        circuit.run_deck(corner, "benches/loop.sp", "loop", ["loop.txt"],
-                         replace={".param iin=0.3u": f".param iin={current:.6e}"})
-        columns = read_wrdata(os.path.join(corner.folder, "loop.txt"))
-        transistors = loop_figures(columns, corner.vdd, corner.vdd_logic, SETTLE_CYCLES * PERIOD, COUNT_CYCLES)
-        balance = charge_balance(columns, corner.vdd, SETTLE_CYCLES * PERIOD, COUNT_CYCLES, current, cell.rct,
-                                 cell.cdl)
+            # whole loop on transistors at 30% of the corner's full scale
+            circuit.run_deck(corner, "benches/loop.sp", "loop", ["loop.txt"],
+                             replace={".param iin=0.3u": f".param iin={current:.6e}"})
+            columns = read_wrdata(os.path.join(corner.folder, "loop.txt"))
+            transistors = loop_figures(columns, corner.vdd, corner.vdd_logic, SETTLE_CYCLES * PERIOD,
+                                       COUNT_CYCLES)
+            balance = charge_balance(columns, corner.vdd, SETTLE_CYCLES * PERIOD, COUNT_CYCLES, current,
+                                     cell.rct, cell.cdl)
+            offset = searching.result()
 
         # the model over the same decisions
         print(f"agreement: running the loop model at {corner.name}", flush=True)

@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import circuit, noise  # noqa: E402
@@ -21,12 +22,14 @@ def main():
     try:
         corner = circuit.Corner()
 
-        # circuit inputs at the corner
-        pulse = circuit.simulate_pulse(corner)
-        dac_noise = circuit.simulate_noise(corner, "benches/dac_noise.sp", "dac_noise")
-        threshold_noise = circuit.simulate_noise(corner, "benches/comparator_noise.sp", "comparator_noise")
-        offset = circuit.simulate_offset(corner)
-        decision = circuit.simulate_decision_noise(corner)
+        # circuit inputs at the corner, side by side
+        with ThreadPoolExecutor(max_workers=5) as pool:
+            runs = [pool.submit(circuit.simulate_pulse, corner),
+                    pool.submit(circuit.simulate_noise, corner, "benches/dac_noise.sp", "dac_noise"),
+                    pool.submit(circuit.simulate_noise, corner, "benches/comparator_noise.sp", "comparator_noise"),
+                    pool.submit(circuit.simulate_offset, corner),
+                    pool.submit(circuit.simulate_decision_noise, corner)]
+            pulse, dac_noise, threshold_noise, offset, decision = (run.result() for run in runs)
 
         # loop model
         print(f"model: running the loop model at {corner.name}", flush=True)
