@@ -8,9 +8,9 @@ Comparator offset by threshold search
 .csparam vsup={vdd}
 
 * First-order gear: with the second-order default the PSP models stall at a clock edge
-* ('timestep too small') in about one run of six. Keep the default trtol, because trtol=20 saved a
-* third of the time but stalled one sample of 30 at the first clock edge.
-.option maxord=1
+* ('timestep too small') in about one run of six. trtol=12 takes a sixth less time than the default
+* and gives the same offset at all 90 samples; trtol=20 stalled one sample of 30 at its first edge.
+.option maxord=1 trtol=12
 
 * supplies
 Vsupply vdd 0 {vdd}

@@ -29,7 +29,8 @@ Rcapture_reset vdd_logic capture_reset 1k
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xdut.q) v(captured) v(electrode) v(solution)
-tran 1u 142.6m 0 5u
+* The .ic starts the loop at lock, so 8 cycles settle it ahead of the 128 that are counted.
+tran 1u 134.8m 0 5u
 let q = v(xdut.q)
 wrdata loop.txt clk q captured electrode solution
 .endc

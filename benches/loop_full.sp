@@ -46,9 +46,10 @@ print full_scale iin_set
 alter iin dc = iin_set
 
 save i(vdd) v(clk)
-tran 1u 47.9m 0 5u
+* 8 cycles to settle from the .ic at lock, then 32 averaged
+tran 1u 40.1m 0 5u
 let idd_avg = 1
-meas tran idd_avg avg i(vdd) from=15.625m to=46.875m
+meas tran idd_avg avg i(vdd) from=7.8125m to=39.0625m
 let idd_ua = -idd_avg*1e6
 print idd_ua
 .endc

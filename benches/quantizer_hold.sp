@@ -44,9 +44,9 @@ Cw_q q 0 8f
 Cw_en en 0 10f
 Cw_enn en_n 0 10f
 
-* First-order gear, as in the loop benches: second-order gear stalled at the ss, 0 C, 3.0 V crossing
-* with every block extracted. The 10 pS junction shunt stops a stall at ff, 70 C and 3.0 V.
-.option maxord=1 gmin=1e-11
+* Tight truncation control: with the default trtol the solver stalls at the clock source's corners.
+* The 10 pS junction shunt, as in the loop benches, stops a stall at ff, 70 C and 3.0 V.
+.option trtol=1 gmin=1e-11
 
 .control
 set wr_singlescale

@@ -598,3 +598,26 @@ CI under 30 minutes
    0.3828 and 0.25, and their electrode errors moved by at most 0.013 mV. The 30 mismatch
    samples of the pulse current spanned 1.89 to 1.97 uA at tt against 1.89 to 1.95 uA before,
    because the dropped dummies and merged fingers take different random draws.
+
+CI over 30 minutes again
+   With every block extracted, the first clean-clone CI run took 1866 s and the next 2088 s, and
+   the specification rows of the models configuration took 202 and 248 core-minutes, with eight
+   runs at once throughout. The loop-type benches took 133 and 155 of them: with every block
+   extracted a loop cycle takes about 2000 time points, about 950 at the falling clk edge (442 of
+   them within 10 ns, the comparator's decision) and 800 at the rising edge, and 44% of the tried
+   points are rejected. Looser truncation or tolerance in the loop decks stalled (see Stalls with
+   every block extracted), so these were taken instead:
+
+   - The offset search runs with trtol=12, a sixth less time, and its 90 offsets came out the
+     same as with the default (``signoff sim`` of comparator_offset at the three corners, and the
+     nominal runs and the comparator's own configuration).
+   - The loop benches settle for 8 cycles in place of 16 before the 128 that are counted, and
+     loop_full for 8 before its 32. The .ic starts the loop at Vref, which is lock, and a shorter
+     stop time leaves the simulated path as it was. On the records of the last CI run the counted
+     window 8 cycles earlier gives the same electrode error within 0.001 mV at every corner and
+     the density within one count (0.3125 against 0.3203 at tt).
+   - The configurations run side by side in ``make test``, the model bench runs its five circuit
+     decks at once, and the agreement bench runs its offset search beside its loop.
+
+   The hold bench went back to second-order gear with trtol=1: first-order gear ran it at every
+   corner and crossing but took three times as long.

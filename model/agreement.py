@@ -12,7 +12,7 @@ from model.pulse import Cell, PulseError  # noqa: E402
 from waveform import WaveformError, charge_balance, loop_figures, read_wrdata  # noqa: E402
 
 INPUT_FS = 0.3
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 8
 COUNT_CYCLES = 128
 PERIOD = 1 / FS_HZ
 

@@ -175,8 +175,8 @@ The whole loop at the typical corner, printing the bitstream density and the ele
     make loop
 
 Another corner is `make loop CORNER=slow_cold`. The tests (unit tests of the measurement scripts,
-the model and the datasheet tools in build/venv, the DAC core's GDS and its merged netlist,
-then `signoff run` on every configuration in signoff/, then the open items):
+the model and the datasheet tools in build/venv, every block's GDS and merged netlist, then
+`signoff run` on every configuration in signoff/, side by side, then the open items):
 
     make test
 
@@ -186,7 +186,7 @@ and 1233 s in the next run, on the same sources apart from documents (1187 s: 10
 100 s), under the 30-minute target. The three runs before the loop benches moved to the merged netlist
 of the DAC core took 1653 s, 1911 s and 1679 s; see the design notes, CI run time.
 
-The DAC core's GDS alone is `make layout` (build/gds/dac_core.gds). Some runs are too long for
+The blocks' GDS alone is `make layout` (build/gds/CELL.gds). Some runs are too long for
 CI and are make targets whose results are recorded in doc/:
 
 | Target | Run | Record |
