@@ -10,7 +10,7 @@ electrode is below Vref, the DAC sources a 2 uA pulse into it for the clk-high h
 period. In lock the average DAC current equals the Faradaic current Iin, so the density of ones
 in the bitstream is Iin / (Q fs), where Q is the charge of one pulse (about 0.94 nC at tt) and
 Q fs is the full scale (about 0.96 uA at tt; both from the extracted DAC core's simulated pulse,
-in the ripple bench and the model bench of the CI run of 2026-12-23). A sinc2 decimator on the 1.2 V supply turns the
+in the ripple bench and the model bench of the CI run of 2026-12-24). A sinc2 decimator on the 1.2 V supply turns the
 bitstream into a 19-bit word at 2 Hz.
 
 The DAC is a self-biased weak-inversion PTAT current source that is switched fully off between
@@ -139,7 +139,7 @@ parked clock never holds it on.
 
 The full scale follows the corner's own pulse charge. It is about 0.80 uA at the slow corner
 (ss, 3.0 V, 0 C) and 1.21 uA at the fast corner (ff, 3.6 V, 70 C), from the extracted core's
-pulse in the model bench of the CI run of 2026-12-23, so you calibrate the
+pulse in the model bench of the CI run of 2026-12-24, so you calibrate the
 conversion gain once per part, for example with a known current.
 
 The decimator samples bit_logic at each rising edge of clk_logic. It integrates twice and
@@ -162,7 +162,10 @@ fed at each corner with the pulse, the .noise spectra, the comparator offset and
 noise simulated at that corner. Every noise figure is a .noise estimate of the continuously
 biased circuit and takes no credit for power cycling, because ngspice's devices are silent in
 transient. The SNDR rows are the worst of eight fixed noise seeds, and the model bench prints
-their mean and spread beside them.
+their mean and spread beside them. Where the table marks a whole-loop or hv-logic row
+"schematic", signoff counts the run as schematic because the kit's standard cells behind the
+down-shifter (the decimator's first flip-flop and reset buffer) come from their SPICE netlists,
+while the project's four blocks in those runs are extracted.
 
 Decision noise
 ~~~~~~~~~~~~~~
@@ -182,7 +185,41 @@ at the corner (benches/comparator_decision.sp, extracted comparator loaded by th
 The sum is added to the comparator's .noise as white threshold noise, one independent sample a
 decision, in ``model.sndr_total_db``.
 
-DECISION_TABLE
+.. list-table:: Decision noise, from the model bench of the CI run of 2026-12-24, extracted comparator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Gain at the decision A
+     - 8.64
+     - 10.7
+     - 6.90
+   * - Integration capacitance C, fF
+     - 19.8
+     - 16.0
+     - 29.2
+   * - Integration time, ns
+     - 9.0
+     - 10.3
+     - 9.3
+   * - Reset noise, uV rms
+     - 75
+     - 64
+     - 83
+   * - Channel noise, uV rms
+     - 311
+     - 297
+     - 307
+   * - Decision noise, uV rms
+     - 320
+     - 304
+     - 318
+
+At tt, with the comparator still simulated from its schematic, adding it took
+``model.sndr_total_db`` from 66.80 dB to 63.99 dB (design notes, Decision noise of the
+comparator).
 
 .. include:: rows.rst
 
@@ -244,7 +281,8 @@ Long run
 The loop on transistors through the down-shifter and the decimator's RTL, over 2080 clock periods
 at tt with 0.3 uA, gave three settled words (82302, 82301, 82301, a density of 0.3140) equal to
 the reference sinc2 of the retimer's bits, no capture error and no failure (``make long_run``,
-2026-12-23, extracted DAC core, other blocks from their schematics; see doc/long_run.rst).
+2026-12-23, extracted DAC core, other blocks from their schematics; see doc/long_run.rst). It has
+not been run again with every block drawn.
 
 Limitations
 -----------

@@ -621,3 +621,14 @@ CI over 30 minutes again
 
    The hold bench went back to second-order gear with trtol=1: first-order gear ran it at every
    corner and crossing but took three times as long.
+
+   The next clean-clone run took 2206 s, and its specification rows 258 core-minutes. Each run of
+   the same bench took 20% to 30% longer than in the first run (a loop run 25 to 30 minutes
+   against 19.5 to 22, the hold bench 4.9 core-minutes against 4.0), so the machine itself ran
+   slower. The slowest loop run took 30.0 minutes, at its time-out, so the loop benches now have
+   45 minutes, loop_full 40 and the agreement bench 55 (50 for its loop deck). CI under 30 minutes
+   is not met in any of the three runs with every block extracted (1866 s, 2088 s and 2206 s).
+   Its work is bound by throughput (eight runs at once from the first minute to the last), and
+   the whole-loop runs are 62% of it. The next step is fewer time points at the comparator's
+   decision and the clock edges in the loop decks without a new stall, which none of the trials
+   above achieved.

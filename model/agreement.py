@@ -37,7 +37,7 @@ def main():
 
             # whole loop on transistors at 30% of the corner's full scale
             circuit.run_deck(corner, "benches/loop.sp", "loop", ["loop.txt"],
-                             replace={".param iin=0.3u": f".param iin={current:.6e}"})
+                             replace={".param iin=0.3u": f".param iin={current:.6e}"}, minutes=50)
             columns = read_wrdata(os.path.join(corner.folder, "loop.txt"))
             transistors = loop_figures(columns, corner.vdd, corner.vdd_logic, SETTLE_CYCLES * PERIOD,
                                        COUNT_CYCLES)

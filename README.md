@@ -107,66 +107,87 @@ PCells and wires them with straight segments (layout/draw.py holds the shared dr
 ![Comparator layout](doc/comparator_layout.png)
 
 The pictures are generated from the GDS by layout/plot_layout.py (`make doc/CELL_layout.png`).
-The figures below come from `signoff run` of each block's own configuration in CI (see Results),
-on Magic's extraction of the drawn cell. The kit's KLayout deck ran without its density and
+The figures below come from `signoff run` of each block's own configuration in the CI run of
+2026-12-24 (see Results), on Magic's extraction of the drawn cell. The kit's KLayout deck ran without its density and
 antenna rules.
 
-LAYOUT_TABLE
+| Block | Size | Extracted wiring capacitance | DRC (kit's KLayout deck) | LVS |
+|---|---|---|---|---|
+| dac_core | 125.5 um by 92.3 um (11,585 um2) | 373 fF | 0 errors | 35 devices and 5 ports match |
+| comparator | 31.4 um by 45.9 um (1,440 um2) | 67.7 fF | 0 errors | 28 devices and 7 ports match |
+| retimer | 70.3 um by 16.8 um (1,183 um2) | 103.6 fF | 0 errors | 47 devices and 8 ports match |
+| level_down | 25.0 um by 16.6 um (416 um2) | 19.2 fF | 0 errors | 14 devices and 8 ports match |
+
+In the extracted comparator drain_p and drain_n carry 9.440 fF and 9.442 fF of wiring (a
+difference of -0.002 fF), out_p and out_n 6.111 fF and 6.029 fF (+0.083 fF).
 
 ## Results
 
-The figures below come from `signoff run` on signoff/feedback_dac.toml and signoff/dac_core.toml
-in CI on a clean clone, 2026-12-23. Each figure's source is marked: *extracted* where the DAC core
-is simulated from its drawn layout with parasitics, *schematic* where the block is simulated from
-its SPICE netlist (the comparator, retimer and down-shifter, with estimated wire loads), *model*
-where the Python model of the modulator gives the figure (fed with the pulse, noise and offset
-simulated at the corner: the DAC core extracted, the comparator from its schematic), and *logic*
-for the decimator's Icarus benches and its OpenROAD flow. The whole loop simulates the
-extracted DAC core with the other blocks from their schematics. In signoff/feedback_dac.toml the
-extracted core is Magic's netlist with the shorted dummies dropped and the parallel fingers
-merged (`make netlist` writes it to build/reduced/dac_core.spice), the same circuit in 20 devices
-in place of 124; signoff/dac_core.toml simulates Magic's netlist as it is.
+The figures below come from `signoff run` on every configuration in signoff/ in the CI run on a
+clean clone of 2026-12-24 (2206 s). Each figure's source is marked: *extracted* where the drawn
+blocks are simulated with their extracted capacitances, *model* where the Python model of the
+modulator gives the figure (fed with the pulse, noise, offset and decision noise simulated at the
+corner on the extracted blocks), and *logic* for the decimator's Icarus benches and its OpenROAD
+flow. In signoff/feedback_dac.toml each block is Magic's extraction with the shorted dummies
+dropped and the parallel fingers merged (`make netlist` writes build/reduced/CELL.spice), and each
+block's own configuration simulates Magic's netlist as it is. The wire loads between the blocks
+are estimates in circuits/feedback_dac.spice, and the decimator's first flip-flop and reset
+buffer in the loop benches are the kit's standard cells from their SPICE netlists.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Pulse current, extracted (dac_pulse.current_ua) | 1.4 to 2.6 uA | 1.93 | 1.60 | 2.43 |
 | Pulse current, 30 mismatch samples, extracted | every sample 1.4 to 2.6 uA | 1.89 to 1.97 | 1.57 to 1.64 | 2.39 to 2.48 |
-| Pulse charge shift, 3.0 V to 3.6 V (dac_supply.charge_shift_pct) | < 1% | 0.082 | 0.122 | 0.058 |
-| Pulse charge shift, 100 mV 1 MHz ripple, worst of four phases (dac_ripple.charge_shift_pct) | < 1% | 0.0067 | 0.0118 | 0.0056 |
-| Settling to 1% after enable (dac_enable.settle_us) | <= 20 us | 5.54 | 6.56 | 4.74 |
-| Enable overshoot (dac_enable.overshoot_pct) | <= 10% | 0.13 | 0.16 | 0.15 |
-| Current error after a supply ramp (dac_powerup.current_error_pct) | <= 1% | 0.0 | 0.0 | 0.0 |
-| DAC output noise at 1 Hz, .noise estimate (dac_noise.density_pa) | <= 150 pA/sqrt(Hz) | 77.8 | 68.8 | 90.9 |
-| DAC output noise, rms over 1/64 Hz to 1 Hz (dac_noise.rms_pa) | | 171 | 151 | 201 |
-| Comparator offset sigma, 30 samples (comparator_offset.offset_mv) | < 5 mV | 1.81 | 1.74 | 2.00 |
-| Comparator input noise at 1 Hz, .noise estimate (comparator_noise.density_uv) | <= 15 uV/sqrt(Hz) | 7.96 | 7.65 | 8.41 |
-| Bitstream density at 0.3 uA (loop.density) | 0.255 to 0.345 at tt | 0.313 | 0.383 | 0.250 |
-| Electrode error over 128 cycles (loop.electrode_error_mv) | <= 10 mV | 2.36 | 1.80 | 3.17 |
-| Down-shifter capture errors (loop.shifter_errors) | 0 | 0 | 0 | 0 |
-| Supply current at 0.9 of full scale (loop_full.idd_ua) | < 6 uA at tt | 1.81 |  |  |
-| Decision moves during the clk-high reset (quantizer_hold.hold_errors) | 0 | 0 | 0 | 0 |
-| Highest en before the first decision (loop_powerup.early_enable_v) | <= 0.3 V | 0.101 | 0.125 | 0.071 |
-| Down-shifter reset errors (level_down_bench.reset_errors), schematic | 0 | 0 | 0 | 0 |
-| Down-shifter reset delay (level_down_bench.reset_delay_ns), schematic | <= 1000 ns | 20.7 | 23.6 | 18.5 |
-| SNDR, half scale at OSR 512, DAC noise (model.sndr_db), model | >= 58 dB | 67.60 | 67.07 | 67.72 |
-| SNDR with the comparator's noise added (model.sndr_total_db), model | >= 58 dB | 66.80 | 65.73 | 67.47 |
-| Density, model against transistors, 128 cycles at 30% of full scale (agreement.density_error), model and loop | <= 0.02 | 0.0078 | 0.0078 | 0.0078 |
+| Pulse charge shift, 3.0 V to 3.6 V (dac_supply.charge_shift_pct), extracted | < 1% | 0.082 | 0.122 | 0.058 |
+| Pulse charge shift, 100 mV 1 MHz ripple, worst of four phases (dac_ripple.charge_shift_pct), extracted | < 1% | 0.0065 | 0.0118 | 0.0056 |
+| Settling to 1% after enable (dac_enable.settle_us), extracted | <= 20 us | 5.65 | 6.76 | 4.97 |
+| Enable overshoot (dac_enable.overshoot_pct), extracted | <= 10% | 0.13 | 0.16 | 0.18 |
+| Current error after a supply ramp (dac_powerup.current_error_pct), extracted | <= 1% | 0.0 | 0.0 | 0.0 |
+| DAC output noise at 1 Hz, .noise estimate (dac_noise.density_pa), extracted | <= 150 pA/sqrt(Hz) | 77.8 | 68.8 | 90.9 |
+| DAC output noise, rms over 1/64 Hz to 1 Hz (dac_noise.rms_pa), extracted | | 171 | 151 | 201 |
+| Comparator offset sigma, 30 samples (comparator_offset.offset_mv), extracted | < 5 mV | 1.65 | 1.57 | 1.83 |
+| Comparator systematic offset, no mismatch, Magic's netlist (comparator_offset.offset_mv) | -1 to +1 mV | 0.375 | 0.375 | 0.375 |
+| Comparator input noise at 1 Hz, .noise estimate (comparator_noise.density_uv), extracted | <= 15 uV/sqrt(Hz) | 7.94 | 7.63 | 8.38 |
+| Bitstream density at 0.3 uA (loop.density), extracted | 0.255 to 0.345 at tt | 0.313 | 0.383 | 0.250 |
+| Electrode error over 128 cycles (loop.electrode_error_mv), extracted | <= 10 mV | 2.52 | 1.89 | 3.17 |
+| Down-shifter capture errors (loop.shifter_errors), extracted | 0 | 0 | 0 | 0 |
+| Supply current at 0.9 of full scale (loop_full.idd_ua), extracted | < 6 uA at tt | 1.81 |  |  |
+| Decision moves during the clk-high reset (quantizer_hold.hold_errors), extracted | 0 | 0 | 0 | 0 |
+| Highest en before the first decision (loop_powerup.early_enable_v), extracted | <= 0.3 V | 0.158 | 0.199 | 0.103 |
+| Retimer enable glitches (retimer_bench.en_glitches), extracted | 0 | 0 | 0 | 0 |
+| Down-shifter capture errors (level_down_bench.shifter_errors), extracted | 0 | 0 | 0 | 0 |
+| Down-shifter reset errors (level_down_bench.reset_errors), extracted | 0 | 0 | 0 | 0 |
+| Down-shifter reset delay (level_down_bench.reset_delay_ns), extracted | <= 1000 ns | 20.1 | 23.0 | 18.1 |
+| SNDR, half scale at OSR 512, DAC noise, worst of 8 seeds (model.sndr_db), model | >= 58 dB | 66.81 | 66.63 | 67.35 |
+| SNDR with the comparator's .noise and decision noise, worst of 8 seeds (model.sndr_total_db), model | >= 58 dB | 63.90 | 63.51 | 65.19 |
+| Comparator decision noise, rms (model.decision_noise_uv), extracted | printed | 320 | 304 | 318 |
+| Density, model against transistors, 128 cycles at 30% of full scale (agreement.density_error), model and extracted | <= 0.02 | 0.0078 | 0.0078 | 0.0078 |
+| Pulse charge, loop's charge balance against the model (agreement.charge_error_pct), model and extracted | <= 1% | 0.024 | 0.035 | 0.010 |
 | Widest dead zone at OSR 16 (model.deadzone_osr16_pct), model | >= 3% | 10.21 | 10.20 | 10.20 |
 | Widest dead zone at OSR 512 (model.deadzone_osr512_pct), model | <= 0.5% | 0.30 | 0.29 | 0.29 |
-| Largest idle tone, no dither (model.idle_tone_plain_dbfs), model | printed, no limit | -54.9 | -54.2 | -57.8 |
-| Largest idle tone with the DAC noise (model.idle_tone_dithered_dbfs), model | printed, no limit | -70.2 | -69.8 | -69.4 |
+| Offset band at the ends of the transfer (model.offset_band_low_pct, _high_pct), model | printed | 0 / 0 | 0 / 0 | 0 / 0 |
+| Largest idle tone, no dither (model.idle_tone_plain_dbfs), model | printed, no limit | -54.9 | -54.2 | -57.9 |
+| Largest idle tone with the DAC noise (model.idle_tone_dithered_dbfs), model | printed, no limit | -70.2 | -69.7 | -69.4 |
 | Decimator bench failures (decimator_bench.failures), logic | 0 | 0 | | |
 | Decimator unknown outputs after reset (decimator_bench.reset_unknowns), logic | 0 | 0 | | |
-| Decimator route violations (decimator_flow.route_violations), logic | 0 | 0 | | |
-| Decimator setup / hold slack, slow Liberty corner, 5% derate (decimator_flow), logic | >= 0 ns | 8.28 / 0.401 | | |
-| Decimator setup / hold slack, fast Liberty corner, 5% derate (decimator_flow), logic | >= 0 ns | 9.28 / 0.167 | | |
+| Decimator route violations (decimator_flow.violations), logic | 0 | 0 | | |
+| Decimator DRC errors other than density and fill (decimator_flow.drc_errors), logic | 0 | 0 | | |
+| Decimator setup / hold slack, worst of all path groups, slow Liberty corner, 5% derate, logic | >= 0 ns | 8.28 / 0.401 | | |
+| Decimator setup / hold slack, worst of all path groups, fast Liberty corner, 5% derate, logic | >= 0 ns | 9.28 / 0.167 | | |
+| Decimator clk_logic group setup / hold slack, slow / fast, logic | >= 0 ns | 488,277 / 0.401, 488,279 / 0.167 | | |
+| Decimator reset release group slack (10 ns bound), slow / fast, logic | >= 0 ns | 8.28 / 9.28 | | |
 
 The density row is held at tt only. At the other corners the density follows the corner's own
-pulse charge, as it must, and is printed for reference. The noise figures are .noise estimates
-of continuously biased circuits (see above on power cycling). The same rows at the crossings of
-the specification's ranges are in doc/crossings.rst. The decimator's figures are printed in
-the tt column because its benches simulate no analog corner; the flow times its own slow and fast
-Liberty corners. doc/rows.rst, included in the datasheet, lists every row with its limit.
+pulse charge, as it must, and is printed for reference. The SNDR rows are the worst of eight
+fixed noise seeds. Their mean and spread are 67.36 dB and 0.98 dB at tt for model.sndr_db and
+64.84 dB and 1.84 dB for model.sndr_total_db. The decision noise is an estimate from the gain and
+the integration capacitance of one decision (see the datasheet). The noise figures are .noise
+estimates of continuously biased circuits (see above on power cycling). The same rows at the
+crossings of the specification's ranges are in doc/crossings.rst. The decimator's figures are
+printed in the tt column because its benches simulate no analog corner, and the flow times its
+own slow and fast Liberty corners. The locked slack rows take the worst path of all groups, which
+is the reset release bound for setup. doc/rows.rst, included in the datasheet, lists every row
+with its limit.
 
 ## Running it
 
@@ -180,11 +201,11 @@ the model and the datasheet tools in build/venv, every block's GDS and merged ne
 
     make test
 
-On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1145 s on 2026-12-23 (`signoff
-run` of feedback_dac 1089 s: 998 s for its specification rows, 91 s for its planted faults),
-and 1233 s in the next run, on the same sources apart from documents (1187 s: 1087 s and
-100 s), under the 30-minute target. The three runs before the loop benches moved to the merged netlist
-of the DAC core took 1653 s, 1911 s and 1679 s; see the design notes, CI run time.
+On a clean clone with an empty HOME, `.ci/run` on 8 cores took 2206 s on 2026-12-24 (`signoff
+run` of feedback_dac 2120 s: 1989 s for its specification rows, 131 s for its planted faults,
+with the other configurations beside it), over the 30-minute target. The two runs before it, with
+every block drawn, took 1866 s and 2088 s. The whole-loop benches, with every block extracted,
+are 62% of the work; see the design notes, CI run time.
 
 The blocks' GDS alone is `make layout` (build/gds/CELL.gds). Some runs are too long for
 CI and are make targets whose results are recorded in doc/:
