@@ -207,29 +207,23 @@ class ScriptTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn(" = ", result.stdout)
 
-    def test_missing_route_log_fails(self):
-        (self.root / "logs" / "5_2_route.log").unlink()
+    def assert_fails_without(self, path):
+        path.unlink()
         result = self.run_script()
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn(" = ", result.stdout)
+
+    def test_missing_route_log_fails(self):
+        self.assert_fails_without(self.root / "logs" / "5_2_route.log")
 
     def test_missing_timing_report_fails(self):
-        (self.root / "fast_hold.rpt").unlink()
-        result = self.run_script()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn(" = ", result.stdout)
+        self.assert_fails_without(self.root / "fast_hold.rpt")
 
     def test_missing_drc_report_fails(self):
-        (self.root / "reports" / "6_drc.lyrdb").unlink()
-        result = self.run_script()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn(" = ", result.stdout)
+        self.assert_fails_without(self.root / "reports" / "6_drc.lyrdb")
 
     def test_missing_group_report_fails(self):
-        (self.root / "fast_setup_reset.rpt").unlink()
-        result = self.run_script()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn(" = ", result.stdout)
+        self.assert_fails_without(self.root / "fast_setup_reset.rpt")
 
     def test_missing_flow_home_fails(self):
         del self.env["FLOW_HOME"]
