@@ -26,5 +26,7 @@ Xcapture captured captured_n clk_logic bit_logic capture_reset vdd_logic 0 sg13g
 * First-order gear: with every block extracted, second-order gear stalled ('timestep too small')
 * about 25 ns into a falling clk edge in most loop runs, at edges that moved with any change of
 * netlist or options. A 10 pS junction shunt in place of the default 1 pS stops an earlier stall at
-* fast_hot. It carries at most 36 pA a junction, against the 0.3 uA input.
-.option maxord=1 gmin=1e-11
+* fast_hot. It carries at most 36 pA a junction, against the 0.3 uA input. trtol=14 in place of the
+* default 7 takes a quarter fewer Newton iterations and gives the same densities and electrode errors
+* within 0.002 mV; trtol=20 stalled in two of nine loop runs.
+.option maxord=1 gmin=1e-11 trtol=14

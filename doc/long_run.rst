@@ -12,6 +12,9 @@ and R12 of the design review.
 :Date: 2026-12-23, from 11:44 to 15:15 UTC on one core, beside the CI runs of the day
 :Deck: benches/long_run.sp; figures from benches/long_run.py (tests in tests/test_long_run.py)
 :Release: reset_n released at 1.2 ms, after the second rising clk edge
+:Solver: second-order gear with ``trtol=1`` and ``gmin=1e-11``, the loop decks' options of that
+  date. The deck has since taken the loop decks' first-order gear with ``trtol=14`` (see the
+  design notes, Stalls with every block extracted and CI run time), and has not been run with it.
 
 Result
 ------
