@@ -632,3 +632,45 @@ CI over 30 minutes again
    the whole-loop runs are 62% of it. The next step is fewer time points at the comparator's
    decision and the clock edges in the loop decks without a new stall, which none of the trials
    above achieved.
+
+Looser truncation in the loop decks
+   Timed on the first 10 ms of the tt loop alone on the machine (ngspice's ``rusage``), the
+   loop deck with first-order gear and the default trtol took 111 s of analysis: 21,673 accepted
+   and 17,169 rejected time points, 3.1 Newton iterations a point and 87% of the time in device
+   evaluation. Of about 2,100 points a cycle, 920 fall in the first 2 us after the rise of clk
+   and 900 between 10 ns and 200 ns after the start of its fall (430 of them within the 10 ns of
+   the comparator's decision). With first-order gear the time falls as trtol rises: 211 s at
+   trtol=2, 166 s at 4, 96 s at 10 and 85 s at 14. 20 ns clock edges (117 s) and ``rshunt``
+   (118 s) saved nothing, and ``chgtol=1e-13`` stalled at 1.59 ms.
+
+   Second-order gear with trtol=1 took 52 s, but the whole tt loop stalled at 11.35 ms, as in the
+   six stalls recorded before; with the default trtol it stalled at 3.54 ms, and with KLU as the
+   linear solver all seven whole loops tried (three at 0.3 uA, three at 0.29 uA, loop_full at tt)
+   stalled between 0.61 ms and 26.5 ms, and loop_powerup at tt at 2.0 ms. With clk driven
+   straight from its source (1 mOhm in place of 1 kOhm) second-order gear stalled at the first
+   falling edge, 30 ns into it, at tt and fast_hot alike. That short case shows what kind of stall this is: with 100
+   Newton iterations a step it stalls at the same time, and with trtol=1000, which leaves the step
+   to the Newton iterations alone, it runs through; so the truncation control drives the step
+   down, not a Newton failure. 'Trouble with node' names the first node in ngspice's order that
+   moved in the last iteration (clk, or reset_n once clk is pinned to its source), and at the
+   last accepted point every node, the models' internal nodes included, lies within 10 uV of
+   its rails.
+   Replacing any one block by its schematic ran that case through, so no single device was
+   found. Second-order gear stays out of the loop decks.
+
+   The loop decks now run first-order gear at trtol=14. In ``signoff sim`` of the three loop
+   runs, the three agreement runs and loop_full at tt, with ten runs on the 8 cores, each went
+   through in 14 to 16.5 minutes (loop_full 6 minutes), with the same densities and one counts
+   as the last CI run and electrode errors of 2.5214, 1.8963 and 3.1664 mV at tt, slow_cold and
+   fast_hot against 2.521, 1.895 and 3.166 mV. loop_powerup keeps its own trtol=1.
+
+CI under 30 minutes with every block extracted
+   With the loop decks at trtol=14, CI on a clean clone with an empty HOME took 1675 s on
+   2026-12-24: 1584 s for feedback_dac (1456 s for its specification rows, 127 s for its planted
+   faults), with the other configurations beside it, every configuration SIGNOFF PASS and no open
+   item. The loop bench's runs took 16 to 19 minutes among the others, against 25 to 30 before
+   (loop 1000, 1149 and 949 s at tt, slow_cold and fast_hot, loop_full 422 s). The figures
+   stayed: densities and one counts as before, electrode errors within 0.002 mV, the agreement's
+   charge error 0.023%, 0.033% and 0.010% against 0.024%, 0.035% and 0.010%. The margin is about
+   two minutes against runs that varied by 18% on the same sources, so a slower machine can
+   still take CI over 30 minutes.

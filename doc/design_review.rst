@@ -161,8 +161,10 @@ specification was eased. The last column names the bench or row that now covers 
      - high
      - Every drawn block is simulated in the models configuration from a reduced netlist (shorted
        dummies dropped, parallel fingers merged). The offset search is the first bench to make
-       faster, then the loop decks, never with fewer rows.
-     - CI's printed time for each configuration (README, Running it).
+       faster, then the loop decks, never with fewer rows. The offset search runs at trtol=12
+       and the loop decks at trtol=14, with the same figures.
+     - CI's printed time for each configuration (README, Running it): 1675 s on a clean clone
+       on 2026-12-24, with every row at every corner.
    * - R17
      - A 20 fF detour on a regenerative node gives 17 to 54 mV of offset, outside the search's
        16 mV, so the search fails to bracket and the planted fault counts as a broken run, not

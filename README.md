@@ -124,7 +124,7 @@ difference of -0.002 fF), out_p and out_n 6.111 fF and 6.029 fF (+0.083 fF).
 ## Results
 
 The figures below come from `signoff run` on every configuration in signoff/ in the CI run on a
-clean clone of 2026-12-24 (2206 s). Each figure's source is marked: *extracted* where the drawn
+clean clone of 2026-12-24 (1675 s). Each figure's source is marked: *extracted* where the drawn
 blocks are simulated with their extracted capacitances, *model* where the Python model of the
 modulator gives the figure (fed with the pulse, noise, offset and decision noise simulated at the
 corner on the extracted blocks), and *logic* for the decimator's Icarus benches and its OpenROAD
@@ -149,7 +149,7 @@ buffer in the loop benches are the kit's standard cells from their SPICE netlist
 | Comparator systematic offset, no mismatch, Magic's netlist (comparator_offset.offset_mv) | -1 to +1 mV | 0.375 | 0.375 | 0.375 |
 | Comparator input noise at 1 Hz, .noise estimate (comparator_noise.density_uv), extracted | <= 15 uV/sqrt(Hz) | 7.94 | 7.63 | 8.38 |
 | Bitstream density at 0.3 uA (loop.density), extracted | 0.255 to 0.345 at tt | 0.313 | 0.383 | 0.250 |
-| Electrode error over 128 cycles (loop.electrode_error_mv), extracted | <= 10 mV | 2.52 | 1.89 | 3.17 |
+| Electrode error over 128 cycles (loop.electrode_error_mv), extracted | <= 10 mV | 2.52 | 1.90 | 3.17 |
 | Down-shifter capture errors (loop.shifter_errors), extracted | 0 | 0 | 0 | 0 |
 | Supply current at 0.9 of full scale (loop_full.idd_ua), extracted | < 6 uA at tt | 1.81 |  |  |
 | Decision moves during the clk-high reset (quantizer_hold.hold_errors), extracted | 0 | 0 | 0 | 0 |
@@ -162,7 +162,7 @@ buffer in the loop benches are the kit's standard cells from their SPICE netlist
 | SNDR with the comparator's .noise and decision noise, worst of 8 seeds (model.sndr_total_db), model | >= 58 dB | 63.90 | 63.51 | 65.19 |
 | Comparator decision noise, rms (model.decision_noise_uv), extracted | printed | 320 | 304 | 318 |
 | Density, model against transistors, 128 cycles at 30% of full scale (agreement.density_error), model and extracted | <= 0.02 | 0.0078 | 0.0078 | 0.0078 |
-| Pulse charge, loop's charge balance against the model (agreement.charge_error_pct), model and extracted | <= 1% | 0.024 | 0.035 | 0.010 |
+| Pulse charge, loop's charge balance against the model (agreement.charge_error_pct), model and extracted | <= 1% | 0.023 | 0.033 | 0.010 |
 | Widest dead zone at OSR 16 (model.deadzone_osr16_pct), model | >= 3% | 10.21 | 10.20 | 10.20 |
 | Widest dead zone at OSR 512 (model.deadzone_osr512_pct), model | <= 0.5% | 0.30 | 0.29 | 0.29 |
 | Offset band at the ends of the transfer (model.offset_band_low_pct, _high_pct), model | printed | 0 / 0 | 0 / 0 | 0 / 0 |
@@ -201,11 +201,12 @@ the model and the datasheet tools in build/venv, every block's GDS and merged ne
 
     make test
 
-On a clean clone with an empty HOME, `.ci/run` on 8 cores took 2206 s on 2026-12-24 (`signoff
-run` of feedback_dac 2120 s: 1989 s for its specification rows, 131 s for its planted faults,
-with the other configurations beside it), over the 30-minute target. The two runs before it, with
-every block drawn, took 1866 s and 2088 s. The whole-loop benches, with every block extracted,
-are 62% of the work; see the design notes, CI run time.
+On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1675 s on 2026-12-24 (`signoff
+run` of feedback_dac 1584 s: 1456 s for its specification rows, 127 s for its planted faults,
+with the other configurations beside it), under the 30-minute target. The three runs before it,
+with every block drawn and the loop decks at the default truncation tolerance, took 1866 s,
+2088 s and 2206 s. The whole-loop benches are most of the work; see the design notes, CI run
+time.
 
 The blocks' GDS alone is `make layout` (build/gds/CELL.gds). Some runs are too long for
 CI and are make targets whose results are recorded in doc/:
