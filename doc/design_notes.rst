@@ -671,6 +671,7 @@ CI under 30 minutes with every block extracted
    item. The loop bench's runs took 16 to 19 minutes among the others, against 25 to 30 before
    (loop 1000, 1149 and 949 s at tt, slow_cold and fast_hot, loop_full 422 s). The figures
    stayed: densities and one counts as before, electrode errors within 0.002 mV, the agreement's
-   charge error 0.023%, 0.033% and 0.010% against 0.024%, 0.035% and 0.010%. The margin is about
-   two minutes against runs that varied by 18% on the same sources, so a slower machine can
-   still take CI over 30 minutes.
+   charge error 0.023%, 0.033% and 0.010% against 0.024%, 0.035% and 0.010%. The next clean-clone
+   run, on the same sources apart from documents, took 1433 s (feedback_dac 1353 s). Earlier
+   runs on the same sources varied by 18%, so a slower machine can still take CI near 30
+   minutes.
