@@ -204,9 +204,8 @@ the model and the datasheet tools in build/venv, every block's GDS and merged ne
 On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1675 s on 2026-12-24 (`signoff
 run` of feedback_dac 1584 s: 1456 s for its specification rows, 127 s for its planted faults,
 with the other configurations beside it), under the 30-minute target; the next run, on the same
-sources apart from documents, took 1433 s. The three runs before them,
-with every block drawn and the loop decks at the default truncation tolerance, took 1866 s,
-2088 s and 2206 s. The whole-loop benches are most of the work; see the design notes, CI run
+sources apart from documents, took 1433 s. The three runs before them, with every block drawn
+and the loop decks at the default truncation tolerance, took 1866 s, 2088 s and 2206 s. The whole-loop benches are most of the work; see the design notes, CI run
 time.
 
 The blocks' GDS alone is `make layout` (build/gds/CELL.gds). Some runs are too long for
