@@ -10,7 +10,7 @@ electrode is below Vref, the DAC sources a 2 uA pulse into it for the clk-high h
 period. In lock the average DAC current equals the Faradaic current Iin, so the density of ones
 in the bitstream is Iin / (Q fs), where Q is the charge of one pulse (about 0.94 nC at tt) and
 Q fs is the full scale (about 0.96 uA at tt; both from the extracted DAC core's simulated pulse,
-in the ripple bench and the model bench of the CI run of 2026-12-24). A sinc2 decimator on the 1.2 V supply turns the
+in the ripple bench and the model bench of the CI run of 2026-12-24 that took 1433 s). A sinc2 decimator on the 1.2 V supply turns the
 bitstream into a 19-bit word at 2 Hz.
 
 The DAC is a self-biased weak-inversion PTAT current source that is switched fully off between
@@ -139,7 +139,7 @@ parked clock never holds it on.
 
 The full scale follows the corner's own pulse charge. It is about 0.80 uA at the slow corner
 (ss, 3.0 V, 0 C) and 1.21 uA at the fast corner (ff, 3.6 V, 70 C), from the extracted core's
-pulse in the model bench of the CI run of 2026-12-24, so you calibrate the
+pulse in the model bench of the CI run of 2026-12-24 that took 1433 s, so you calibrate the
 conversion gain once per part, for example with a known current.
 
 The decimator samples bit_logic at each rising edge of clk_logic. It integrates twice and
@@ -185,7 +185,7 @@ at the corner (benches/comparator_decision.sp, extracted comparator loaded by th
 The sum is added to the comparator's .noise as white threshold noise, one independent sample a
 decision, in ``model.sndr_total_db``.
 
-.. list-table:: Decision noise, from the model bench of the CI run of 2026-12-24, extracted comparator
+.. list-table:: Decision noise, from the model bench of the CI run of 2026-12-24 that took 1433 s, extracted comparator
    :header-rows: 1
 
    * - Figure

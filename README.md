@@ -124,7 +124,8 @@ difference of -0.002 fF), out_p and out_n 6.111 fF and 6.029 fF (+0.083 fF).
 ## Results
 
 The figures below come from `signoff run` on every configuration in signoff/ in the CI run on a
-clean clone of 2026-12-24 (1675 s). Each figure's source is marked: *extracted* where the drawn
+clean clone of 2026-12-24 (1675 s); the next run (1433 s) gave the same row figures and the same
+printed model figures. Each figure's source is marked: *extracted* where the drawn
 blocks are simulated with their extracted capacitances, *model* where the Python model of the
 modulator gives the figure (fed with the pulse, noise, offset and decision noise simulated at the
 corner on the extracted blocks), and *logic* for the decimator's Icarus benches and its OpenROAD
