@@ -5,6 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import (  # noqa: E402
+    LOOP_CYCLES,
+    LOOP_SETTLE_CYCLES,
     WaveformError,
     loop_figures,
     quantizer_figures,
@@ -19,8 +21,6 @@ from waveform import (  # noqa: E402
 
 PERIOD = 1 / 1024
 REFERENCE = 1.0
-LOOP_SETTLE_CYCLES = 8
-LOOP_CYCLES = 128
 OFFSET_RESOLUTION = 0.25e-3
 RIPPLE_PHASES = (0, 90, 180, 270)
 RETIMER_CYCLES = 24

@@ -4,6 +4,12 @@ import math
 import re
 
 
+# The whole-loop decks start the loop at lock (.ic), let LOOP_SETTLE_CYCLES clock periods settle it
+# and count the LOOP_CYCLES that follow. The loop bench and the agreement bench read the same window.
+LOOP_SETTLE_CYCLES = 8
+LOOP_CYCLES = 128
+
+
 class WaveformError(Exception):
     pass
 

@@ -9,17 +9,22 @@ from model import circuit  # noqa: E402
 from model.figures import FS_HZ, short_run  # noqa: E402
 from model.modulator import Loop, LoopError  # noqa: E402
 from model.pulse import Cell, PulseError  # noqa: E402
-from waveform import WaveformError, charge_balance, loop_figures, read_wrdata  # noqa: E402
+from waveform import (  # noqa: E402
+    LOOP_CYCLES,
+    LOOP_SETTLE_CYCLES,
+    WaveformError,
+    charge_balance,
+    loop_figures,
+    read_wrdata,
+)
 
 INPUT_FS = 0.3
-SETTLE_CYCLES = 8
-COUNT_CYCLES = 128
 PERIOD = 1 / FS_HZ
 
 # The loop bench counts the bits that the capture flip-flop takes in the cycles opened by the clk
-# rises from SETTLE_CYCLES periods on. The clock first rises 122 us in, so those bits are the
-# decisions from number SETTLE_CYCLES - 1 on, counting the first decision as 0.
-MODEL_SKIP = SETTLE_CYCLES - 1
+# rises from LOOP_SETTLE_CYCLES periods on. The clock first rises 122 us in, so those bits are the
+# decisions from number LOOP_SETTLE_CYCLES - 1 on, counting the first decision as 0.
+MODEL_SKIP = LOOP_SETTLE_CYCLES - 1
 
 
 def main():
@@ -39,15 +44,15 @@ def main():
             circuit.run_deck(corner, "benches/loop.sp", "loop", ["loop.txt"],
                              replace={".param iin=0.3u": f".param iin={current:.6e}"}, minutes=50)
             columns = read_wrdata(os.path.join(corner.folder, "loop.txt"))
-            transistors = loop_figures(columns, corner.vdd, corner.vdd_logic, SETTLE_CYCLES * PERIOD,
-                                       COUNT_CYCLES)
-            balance = charge_balance(columns, corner.vdd, SETTLE_CYCLES * PERIOD, COUNT_CYCLES, current,
+            transistors = loop_figures(columns, corner.vdd, corner.vdd_logic, LOOP_SETTLE_CYCLES * PERIOD,
+                                       LOOP_CYCLES)
+            balance = charge_balance(columns, corner.vdd, LOOP_SETTLE_CYCLES * PERIOD, LOOP_CYCLES, current,
                                      cell.rct, cell.cdl)
             offset = searching.result()
 
         # the model over the same decisions
         print(f"agreement: running the loop model at {corner.name}", flush=True)
-        model = short_run(pulse, current, MODEL_SKIP, COUNT_CYCLES, offset, cell=cell)
+        model = short_run(pulse, current, MODEL_SKIP, LOOP_CYCLES, offset, cell=cell)
     except (circuit.CircuitError, WaveformError, PulseError, LoopError, ValueError) as error:
         print(f"agreement bench: {error}", file=sys.stderr)
         return 1
@@ -56,8 +61,8 @@ def main():
         "density_error": abs(model - transistors["density"]),
         "density_model": model,
         "density_transistors": transistors["density"],
-        "ones_model": round(model * COUNT_CYCLES),
-        "ones_transistors": round(transistors["density"] * COUNT_CYCLES),
+        "ones_model": round(model * LOOP_CYCLES),
+        "ones_transistors": round(transistors["density"] * LOOP_CYCLES),
         "charge_error_pct": 100 * abs(balance["pulse_charge"] - charge) / charge,
         "charge_loop_nc": 1e9 * balance["pulse_charge"],
         "charge_model_nc": 1e9 * charge,

@@ -6,8 +6,19 @@ import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "benches"))
-from waveform import WaveformError, crossings, loop_figures, read_wrdata, sample  # noqa: E402
+ROOT = os.path.join(HERE, "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+from reduce_netlist import value  # noqa: E402
+from waveform import (  # noqa: E402
+    LOOP_CYCLES,
+    LOOP_SETTLE_CYCLES,
+    WaveformError,
+    crossings,
+    loop_figures,
+    read_wrdata,
+    sample,
+)
 
 PERIOD = 1e-3
 SUPPLY = 3.3
@@ -138,3 +149,37 @@ class Files(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def deck_lines(name):
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        return [line.split() for line in handle if line.strip() and not line.startswith("*")]
+
+
+def clock(lines):
+    """First rise and period of the deck's clk pulse source"""
+    for words in lines:
+        if words[0].lower() == "vclk":
+            fields = " ".join(words[3:]).replace("pulse(", "").rstrip(")").split()
+            return value(fields[2]), value(fields[6])
+    raise AssertionError("no Vclk")
+
+
+class LoopWindow(unittest.TestCase):
+    """The loop deck's record holds the window that the loop and agreement benches count."""
+
+    def test_loop_deck_runs_past_the_last_counted_edge(self):
+        lines = deck_lines("loop.sp")
+        first, period = clock(lines)
+        stops = [value(words[2]) for words in lines if words[0] == "tran"]
+        self.assertEqual(len(stops), 1)
+        last_edge = first + (LOOP_SETTLE_CYCLES + LOOP_CYCLES) * period
+        self.assertGreater(stops[0], last_edge + period / 2)
+
+    def test_loop_full_averages_from_the_same_settling(self):
+        lines = deck_lines("loop_full.sp")
+        _, period = clock(lines)
+        starts = [value(word[5:]) for words in lines if words[:2] == ["meas", "tran"]
+                  for word in words if word.startswith("from=")]
+        self.assertEqual(len(starts), 2)
+        self.assertAlmostEqual(starts[1], LOOP_SETTLE_CYCLES * period, delta=1e-9)
