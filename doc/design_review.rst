@@ -151,9 +151,11 @@ specification was eased. The last column names the bench or row that now covers 
      - medium
      - A fault in the drawn core patches the schematic and layout/dac_core.py together, and its
        ``build`` rebuilds the layout, so LVS still matches and the named row fails.
-     - The faults check with ``lost_cascode_bias`` (failing ``supply_charge_shift``),
-       ``mirror_decade_slip`` (failing ``model_sndr``) and the layout fault
-       ``shorted_resistor_run`` (failing ``pulse_current_extracted``).
+     - The faults check with ``lost_cascode_bias`` (failing ``supply_charge_shift``) and
+       ``mirror_decade_slip`` (failing ``model_sndr``), each with LVS matching. The layout-only
+       fault ``shorted_resistor_run`` fails ``pulse_current_extracted`` but is seen by LVS as
+       well (design notes, A resistor run short is also an LVS error); in the comparator,
+       ``comparator_detour`` is a layout-only fault that LVS does not see (R17).
    * - R15
      - CI time. The specification rows took about 137 core-minutes, the offset search 58 of them.
        An extracted comparator in every offset trial and all four blocks extracted in the loop
