@@ -1,6 +1,7 @@
 Comparator gain and integration capacitance at the decision
 
 .param delta=1m added=0
+.param vref=1.0
 
 * supplies
 Vsupply vdd 0 {vdd}
@@ -14,10 +15,10 @@ Rreset reset_source reset_n 1k
 Creset reset_n 0 20f ; wire from the reset driver
 
 * inputs through the sensor and the reference filter, inp delta above inn
-Vreference reference 0 1.0
+Vreference reference 0 {vref}
 Rreference reference inn 10k
 Creference inn 0 100p
-Vsolution solution 0 {1.0 + delta}
+Vsolution solution 0 {vref + delta}
 Rsensor solution inp 500k
 Csensor solution inp 0.32u
 
@@ -33,7 +34,7 @@ Cen_n en_n 0 40f ; DAC switch gates
 Cadded_p xcomparator.drain_p 0 {added}
 Cadded_n xcomparator.drain_n 0 {added}
 
-.ic v(xcomparator.hold_p)=0 v(xcomparator.hold_n)={vdd} v(inp)={1.0 + delta}
+.ic v(xcomparator.hold_p)=0 v(xcomparator.hold_n)={vdd} v(inp)={vref + delta}
 
 .control
 set wr_singlescale
@@ -45,6 +46,7 @@ tran 10p 3.08u 0 0.2n
 let drain_p = v(xcomparator.drain_p)
 let drain_n = v(xcomparator.drain_n)
 wrdata decision.txt clk drain_p drain_n inp inn
+meas tran vref_v avg v(inn) from=0.5u to=3u
 alterparam added=2f
 reset
 tran 10p 3.08u 0 0.2n

@@ -1,5 +1,7 @@
 Comparator input noise in the evaluation phase
 
+.param vref=1.0
+
 * supply, clock parked low
 * With clk low the tail switch conducts and the reset switches are off, as while a decision is made.
 Vsupply vdd 0 {vdd}
@@ -9,10 +11,10 @@ Rclock clock_source clk 1k
 * solution node through the sensor, reference through its filter
 * The ac value is needed because .noise without one on its input source gives up after the
 * operating point.
-Vsolution solution 0 dc 1.0 ac 1
+Vsolution solution 0 dc {vref} ac 1
 Rsensor solution inp 500k
 Csensor solution inp 0.32u
-Vreference reference 0 1.0
+Vreference reference 0 {vref}
 Rreference reference inn 10k
 Creference inn 0 100p
 
@@ -49,10 +51,11 @@ if current_ua < 0.5
   echo error: the input pair carries only $&current_ua uA at the operating point
   quit 1
 end
-print current_ua
+let vref_v = v(inn)
+print current_ua vref_v
 
-* sweep 1 Hz to 1 kHz
-noise v(difference) Vsolution dec 10 1 1k
+* sweep 1 mHz to 1 kHz
+noise v(difference) Vsolution dec 10 1m 1k
 
 * check that the sweep ran to its end
 strcmp missing $curplot noise2
@@ -61,12 +64,13 @@ if $missing ne 0
   quit 1
 end
 
-* input-referred density and transconductance at 1 Hz, the first point
+* input-referred density and transconductance at 1 Hz, the 31st point
 setplot noise1
 let start_hz = frequency[0]
-let density_uv = 1e6 * inoise_spectrum[0]
-let gm_us = onoise_spectrum[0] / inoise_spectrum[0]
-if (length(frequency) ne 31) or (abs(start_hz - 1) > 1e-6) or not (density_uv > 0) or not (gm_us > 0)
+let one_hz = frequency[30]
+let density_uv = 1e6 * inoise_spectrum[30]
+let gm_us = onoise_spectrum[30] / inoise_spectrum[30]
+if (length(frequency) ne 61) or (abs(start_hz - 1m) > 1e-9) or (abs(one_hz - 1) > 1e-6) or not (density_uv > 0) or not (gm_us > 0)
   echo error: the noise sweep is not whole from $&start_hz Hz
   quit 1
 end

@@ -2,6 +2,7 @@ Comparator offset by threshold search
 
 .param period=976.5625u half={period/2} edge=50n
 .param fall=20u
+.param vref=1.0
 .csparam period={period}
 .csparam half={half}
 .csparam fall={fall}
@@ -26,7 +27,7 @@ Rreset reset_source reset_n 1k
 Creset reset_n 0 20f ; wire from the reset driver
 
 * reference through its filter
-Vreference reference 0 1.0
+Vreference reference 0 {vref}
 Rreference reference inn 10k
 Creference inn 0 100p
 
@@ -36,7 +37,8 @@ Creference inn 0 100p
 * reset, and its threshold lies up to 1 mV away from that of continuous clocking. That first
 * decision is taken 32 mV below the level under test, so the trial also follows a one, as in a
 * rising staircase.
-Vsolution solution warm 1.0
+Vsolution solution level {vref}
+Vlevel level warm 0
 Vwarm warm 0 pwl(0 -32m {fall + half + 20u} -32m {fall + half + 30u} 0)
 Rsensor solution inp 500k
 Csensor solution inp 0.32u
@@ -61,7 +63,7 @@ Cen_n en_n 0 40f ; DAC switch gates
 .control
 set wr_singlescale
 set wr_vecnames
-save v(d) v(d_n)
+save v(d) v(d_n) v(inn)
 
 * record plot
 * Each trial makes a plot of its own and drops it once d and d_n are read.
@@ -71,6 +73,7 @@ let most_trials = 8
 let level = vector(most_trials)
 let d = vector(most_trials)
 let d_n = vector(most_trials)
+let reference = vector(most_trials)
 let low = -16m
 let high = 16m
 let low_tried = 0
@@ -97,17 +100,19 @@ while high - low > resolution * 1.001
     quit 1
   end
   let level[k] = next_level
-  alter vsolution dc = 1.0 + next_level
+  alter vlevel dc = next_level
   tran 1u $&stop_time 0 10u
   set run = $curplot
   setplot $search
   let time_run = {$run}.time
   let d_run = {$run}.v(d)
   let d_n_run = {$run}.v(d_n)
+  let reference_run = {$run}.v(inn)
   destroy $run
   let last = length(d_run) - 1
   let d[k] = d_run[last]
   let d_n[k] = d_n_run[last]
+  let reference[k] = reference_run[last]
 
   * check that the trial ran to its end
   * An aborted run leaves d as the operating point set it, which would read as a decision.
@@ -140,6 +145,8 @@ end
 
 * write the tried levels and decisions
 let trials = k
+let vref_v = reference[trials - 1]
+print vref_v
 let trial = vector(trials)
 let level_tried = level[0,trials - 1]
 let d_tried = d[0,trials - 1]

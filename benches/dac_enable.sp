@@ -1,5 +1,7 @@
 dac enable settling
 
+.param vref=1.0
+
 * two pulses, the second is judged
 Vsupply vdd 0 {vdd}
 Venable enable_source 0 pulse(0 {vdd} 10u 20n 20n 488u 976.5625u)
@@ -8,7 +10,7 @@ Renable enable_source en 1k
 Renable_n enable_n_source en_n 1k
 
 * electrode
-Vout out 0 1.0
+Vout out 0 {vref}
 
 Xdac vdd 0 en en_n out dac_core
 
@@ -18,10 +20,11 @@ Xdac vdd 0 en en_n out dac_core
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) i(vout)
+save v(en) i(vout) v(out)
 tran 20n 1500u 0 100n
 let current = i(vout)
 wrdata enable.txt en current
+meas tran vref_v avg v(out) from=110u to=498u
 .endc
 
 .end

@@ -1,5 +1,7 @@
 dac output current noise, enabled core
 
+.param vref=1.0
+
 * supply and enable, held on through the driver's resistance
 Vsupply vdd 0 {vdd}
 Venable enable_source 0 {vdd}
@@ -7,10 +9,10 @@ Venable_n enable_n_source 0 0
 Renable enable_source en 1k
 Renable_n enable_n_source en_n 1k
 
-* electrode held at 1.0 V
+* electrode held at vref
 * The ac value is needed because .noise without one on its input source gives up after the
 * operating point ('Too many iterations without convergence').
-Vout out 0 dc 1.0 ac 1
+Vout out 0 dc {vref} ac 1
 
 * noiseless current sense, 1 V per A of output current
 Hsense sense 0 Vout 1
@@ -32,11 +34,12 @@ if current_ua < 1
   echo error: the core carries only $&current_ua uA at the operating point
   quit 1
 end
-print current_ua
+let vref_v = v(out)
+print current_ua vref_v
 reset
 
-* sweep 1/64 Hz to 1 Hz
-noise v(sense) Vout oct 16 0.015625 1
+* sweep 1/1024 Hz to 1 Hz
+noise v(sense) Vout oct 16 0.0009765625 1
 
 * check that the sweep ran to its end
 strcmp missing $curplot noise2
@@ -45,13 +48,13 @@ if $missing ne 0
   quit 1
 end
 
-* density at 1 Hz, the last of 97 points, and the total over the sweep
+* density at 1 Hz, the last of 161 points, and the total over the sweep
 setplot noise1
 let last = length(frequency) - 1
 let stop_hz = frequency[last]
 let density_pa = 1e12 * onoise_spectrum[last]
 let rms_pa = 1e12 * noise2.onoise_total
-if (last ne 96) or (abs(stop_hz - 1) > 1e-6) or not (density_pa > 0) or not (rms_pa > 0)
+if (last ne 160) or (abs(stop_hz - 1) > 1e-6) or not (density_pa > 0) or not (rms_pa > 0)
   echo error: the noise sweep is not whole with $&last intervals up to $&stop_hz Hz
   quit 1
 end

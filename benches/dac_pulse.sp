@@ -1,5 +1,7 @@
 dac pulse current
 
+.param vref=1.0
+
 * supply and enable
 Vsupply vdd 0 {vdd}
 Venable enable_source 0 pulse(0 {vdd} 10u 20n 20n 488u 976.5625u)
@@ -8,12 +10,12 @@ Renable enable_source en 1k
 Renable_n enable_n_source en_n 1k
 
 * electrode
-Vout out 0 1.0
+Vout out 0 {vref}
 
 Xdac vdd 0 en en_n out dac_core
 
 .control
-save i(vout) v(en)
+save i(vout) v(en) v(out)
 * Run 22 us past the enable's fall, so the record holds the whole turn-off tail.
 tran 50n 520u 0 200n
 
@@ -29,12 +31,16 @@ meas tran late_charge integ i(vout) from=500u to=520u
 let late_charge_ppm = 1e6*abs(late_charge)/pulse_charge
 print late_charge_ppm
 
+* electrode voltage during the pulse
+meas tran vref_v avg v(out) from=110u to=498u
+
 * waveform for the model
 set wr_singlescale
 set wr_vecnames
 let enable = v(en)
 let current = i(vout)
-wrdata dac_pulse.txt enable current
+let electrode = v(out)
+wrdata dac_pulse.txt enable current electrode
 .endc
 
 .end

@@ -1,5 +1,7 @@
 dac pulse charge under supply ripple at four phases
 
+.param vref=1.0
+
 * One DAC core, run five times: on a clean supply, then under a 100 mV peak-to-peak 1 MHz square
 * ripple at 0, 90, 180 and 270 degrees against the enable edge. One core a run keeps the matrix
 * small and gives each run only its own ripple's breakpoints.
@@ -13,17 +15,18 @@ Venable_n enable_n_source 0 pulse({vdd} 0 10u 20n 20n 488u 976.5625u)
 Renable enable_source en 1k
 Renable_n enable_n_source en_n 1k
 
-Vout out 0 1.0
+Vout out 0 {vref}
 Xdac vdd 0 en en_n out dac_core
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(enable_source) i(vout)
+save v(enable_source) i(vout) v(out)
 tran 10n 520u 0 100n
 let enable = v(enable_source)
 let current = i(vout)
 wrdata ripple_clean.txt enable current
+meas tran vref_v avg v(out) from=110u to=498u
 destroy
 
 alter @vripple[pulse] = [ -50m 50m 0 10n 10n 490n 1u ]

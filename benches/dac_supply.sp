@@ -1,5 +1,7 @@
 dac pulse charge across supply
 
+.param vref=1.0
+
 * three supplies, each instance enabled at its own logic level
 Vsupply_low vdd_low 0 3.0
 Vsupply_mid vdd_mid 0 3.3
@@ -18,16 +20,16 @@ Renable_n_mid enable_n_mid_source en_n_mid 1k
 Renable_n_high enable_n_high_source en_n_high 1k
 
 * electrodes
-Vout_low out_low 0 1.0
-Vout_mid out_mid 0 1.0
-Vout_high out_high 0 1.0
+Vout_low out_low 0 {vref}
+Vout_mid out_mid 0 {vref}
+Vout_high out_high 0 {vref}
 
 Xdac_low vdd_low 0 en_low en_n_low out_low dac_core
 Xdac_mid vdd_mid 0 en_mid en_n_mid out_mid dac_core
 Xdac_high vdd_high 0 en_high en_n_high out_high dac_core
 
 .control
-save i(vout_low) i(vout_mid) i(vout_high)
+save i(vout_low) i(vout_mid) i(vout_high) v(out_mid)
 tran 50n 520u 0 200n
 
 * pulse charge with its turn-off tail
@@ -41,6 +43,7 @@ let charge_max = max(charge_low, max(charge_mid, charge_high))
 let charge_min = min(charge_low, min(charge_mid, charge_high))
 let charge_shift_pct = 100*(charge_max - charge_min)/((charge_low + charge_mid + charge_high)/3)
 print charge_shift_pct
+meas tran vref_v avg v(out_mid) from=110u to=498u
 .endc
 
 .end

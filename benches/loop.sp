@@ -1,5 +1,6 @@
 Whole loop, 128 cycles from lock at 0.3 uA
 .param iin=0.3u
+.param vref=1.0
 .include benches/loop_surroundings.inc
 
 * supplies
@@ -17,21 +18,22 @@ Vclk clk_source 0 pulse(0 {vdd} 122.0703125u 100n 100n 488.18u 976.5625u)
 Vreset reset_source 0 pwl(0 0 300u 0 300.1u {vdd})
 
 * reference and solution
-Vref vref_source 0 1.0
-Vsolution solution 0 1.0
+Vref vref_source 0 {vref}
+Vsolution solution 0 {vref}
 
 * The capture flip-flop is held out of reset from the start: a reset edge on it made ngspice stall.
 Rcapture_reset vdd_logic capture_reset 1k
 
-.ic v(electrode)=1.0
+.ic v(electrode)={vref}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.q) v(captured) v(electrode) v(solution)
+save v(clk) v(xdut.q) v(captured) v(electrode) v(solution) v(vref)
 * The .ic starts the loop at lock, so 8 cycles settle it ahead of the 128 that are counted.
 tran 1u 134.8m 0 5u
 let q = v(xdut.q)
 wrdata loop.txt clk q captured electrode solution
+meas tran vref_v avg v(vref) from=7.8125m to=132.8125m
 .endc
 .end

@@ -1,5 +1,6 @@
 Whole loop supply current at 0.9 of full scale
 .param iin=0.9u
+.param vref=1.0
 .include benches/loop_surroundings.inc
 .csparam vsup={vdd}
 
@@ -18,8 +19,8 @@ Vclk clk_source 0 pulse(0 {vdd} 122.0703125u 100n 100n 488.18u 976.5625u)
 Vreset reset_source 0 pwl(0 0 300u 0 300.1u {vdd})
 
 * reference and solution, Iin set once the pulse charge is known
-Vref vref_source 0 1.0
-Vsolution solution 0 1.0
+Vref vref_source 0 {vref}
+Vsolution solution 0 {vref}
 
 * The capture flip-flop is held out of reset from the start: a reset edge on it made ngspice stall.
 Rcapture_reset vdd_logic capture_reset 1k
@@ -31,9 +32,9 @@ Venable_n enable_n_source 0 pulse({vdd} 0 100u 20n 20n 488.28u 2)
 Renable enable_source enable 1k
 Renable_n enable_n_source enable_n 1k
 Xprobe vdd_probe 0 enable enable_n probe_out dac_core
-Vprobe_out probe_out 0 1.0
+Vprobe_out probe_out 0 {vref}
 
-.ic v(electrode)=1.0
+.ic v(electrode)={vref}
 
 .control
 save i(vprobe_out)
@@ -45,12 +46,13 @@ let iin_set = 0.9*full_scale
 print full_scale iin_set
 alter iin dc = iin_set
 
-save i(vdd) v(clk)
+save i(vdd) v(clk) v(vref)
 * 8 cycles to settle from the .ic at lock, then 32 averaged
 tran 1u 40.1m 0 5u
 let idd_avg = 1
 meas tran idd_avg avg i(vdd) from=7.8125m to=39.0625m
 let idd_ua = -idd_avg*1e6
 print idd_ua
+meas tran vref_v avg v(vref) from=7.8125m to=39.0625m
 .endc
 .end

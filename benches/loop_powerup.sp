@@ -1,5 +1,6 @@
 Whole loop power-up with the clock parked high
 .param iin=0.3u
+.param vref=1.0
 .include benches/loop_surroundings.inc
 .csparam vsup={vdd}
 
@@ -22,17 +23,18 @@ Vclk clk_source 0 pwl(0 0 100u {vdd} 2m {vdd} 2.0001m 0
 Vreset reset_source 0 pwl(0 0 500u 0 500.1u {vdd})
 
 * reference and solution ramp with the supply
-Vref vref_source 0 pwl(0 0 100u 1.0)
-Vsolution solution 0 pwl(0 0 100u 1.0)
+Vref vref_source 0 pwl(0 0 100u {vref})
+Vsolution solution 0 pwl(0 0 100u {vref})
 
 Vcapture_reset capture_reset_source 0 pwl(0 0 500u 0 500.1u {vdd_logic})
 Rcapture_reset capture_reset_source capture_reset 1k
 
 .control
-save v(xdut.en) v(clk) v(electrode)
+save v(xdut.en) v(clk) v(electrode) v(vref)
 tran 1u 6m 0 5u
 meas tran early_enable_v max v(xdut.en) from=0 to=2.48m
 meas tran running_enable_v max v(xdut.en) from=2.48m to=6m
 print early_enable_v running_enable_v
+meas tran vref_v avg v(vref) from=2.48m to=6m
 .endc
 .end

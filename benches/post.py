@@ -20,7 +20,6 @@ from waveform import (  # noqa: E402
 )
 
 PERIOD = 1 / 1024
-REFERENCE = 1.0
 OFFSET_RESOLUTION = 0.25e-3
 RIPPLE_PHASES = (0, 90, 180, 270)
 RETIMER_CYCLES = 24
@@ -41,7 +40,7 @@ def loop(record):
 
 
 def quantizer(record):
-    return quantizer_figures(record, setting("SIGNOFF_VDD"), REFERENCE, 2 * PERIOD)
+    return quantizer_figures(record, setting("SIGNOFF_VDD"), 2 * PERIOD)
 
 
 def offset(record):

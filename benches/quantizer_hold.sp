@@ -1,5 +1,7 @@
 Comparator and retimer, decision held through the clk-high reset
 
+.param vref=1.0
+
 * supplies
 Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd_logic}
@@ -17,12 +19,12 @@ Rreset reset_source reset_n 1k
 Creset reset_n 0 20f ; wire from the reset driver
 
 * reference buffer output
-Vref vref_source 0 1.0
+Vref vref_source 0 {vref}
 Rref vref_source vref 10k
 Cref vref 0 100p
 
 * electrode 5 mV above and below the reference, three clock periods a cycle, moving mid-phase
-Vsolution solution 0 pulse(0.995 1.005 366.0703125u 1u 1u 1463.84u 2929.6875u)
+Vsolution solution 0 pulse({vref - 5m} {vref + 5m} 366.0703125u 1u 1u 1463.84u 2929.6875u)
 Rct solution electrode 500k
 Cdl solution electrode 0.32u
 
@@ -30,7 +32,7 @@ Cdl solution electrode 0.32u
 Xcomparator vdd 0 clk electrode vref d d_n comparator
 Xretimer vdd 0 clk reset_n d q en en_n retimer
 Xdac vdd 0 en en_n dac_out dac_core
-Vdac_out dac_out 0 1.0
+Vdac_out dac_out 0 {vref}
 Xshifter vdd_logic 0 q clk reset_n bit_logic clk_logic reset_logic_n level_down
 Xreset_tree reset_tree reset_logic_n vdd_logic 0 sg13g2_buf_1
 Vcapture_reset capture_reset_source 0 pwl(0 0 50u 0 50.1u {vdd_logic})
@@ -46,13 +48,15 @@ Cw_enn en_n 0 10f
 
 * Tight truncation control: with the default trtol the solver stalls at the clock source's corners.
 * The 10 pS junction shunt, as in the loop benches, stops a stall at ff, 70 C and 3.0 V.
-.option trtol=1 gmin=1e-11
+* First-order gear, as in the loop benches: with Vref at 0.7 V second-order gear stalled at 8.9 ms.
+.option trtol=1 gmin=1e-11 maxord=1
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(d) v(q) v(solution)
+save v(clk) v(d) v(q) v(solution) v(vref)
 tran 1u 20m 0 5u
-wrdata quantizer.txt clk d q solution
+let reference = v(vref)
+wrdata quantizer.txt clk d q solution reference
 .endc
 .end

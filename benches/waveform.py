@@ -148,14 +148,14 @@ def charge_balance(columns, supply, start, cycles, current, rct, cdl):
     return {"pulse_charge": (current * (last - first) + cdl * change + leak) / ones, "pulses": ones}
 
 
-def quantizer_figures(columns, supply, reference, start, guard=1e-6, margin=20e-6):
-    """Hold, capture and decision errors of the comparator and retimer.
+def quantizer_figures(columns, supply, start, guard=1e-6, margin=20e-6):
+    """Hold, capture and decision errors of the comparator and retimer, and the mean reference.
 
     Cycle k opens at a rising clk edge. The decision taken at the preceding falling edge must
     sit in d from margin before that edge until the next falling edge, q must take it, and it
     must be one when the solution stood below the reference at the decision.
     """
-    require(columns, ("time", "clk", "d", "q", "solution"))
+    require(columns, ("time", "clk", "d", "q", "solution", "reference"))
     time = columns["time"]
     clk = columns["clk"]
 
@@ -174,9 +174,11 @@ def quantizer_figures(columns, supply, reference, start, guard=1e-6, margin=20e-
         figures["cycles"] += 1
         figures["hold_errors"] += any(edge - margin <= move < closes - guard for move in d_moves)
         figures["capture_errors"] += (sample(time, columns["q"], closes - guard) > supply / 2) != held
-        figures["decision_errors"] += (sample(time, columns["solution"], decided) < reference) != held
+        below = sample(time, columns["solution"], decided) < sample(time, columns["reference"], decided)
+        figures["decision_errors"] += below != held
     if figures["cycles"] == 0:
         raise WaveformError(f"no whole cycle after {start}")
+    figures["vref_v"] = average(time, columns["reference"], time[0], time[-1])
     return figures
 
 

@@ -41,8 +41,9 @@ def main():
             searching = pool.submit(circuit.simulate_offset, corner)
 
             # whole loop on transistors at 30% of the corner's full scale
-            circuit.run_deck(corner, "benches/loop.sp", "loop", ["loop.txt"],
-                             replace={".param iin=0.3u": f".param iin={current:.6e}"}, minutes=50)
+            log = circuit.run_deck(corner, "benches/loop.sp", "loop", ["loop.txt"],
+                                   replace={".param iin=0.3u": f".param iin={current:.6e}"}, minutes=50)
+            reference = circuit.printed(log, "vref_v")
             columns = read_wrdata(os.path.join(corner.folder, "loop.txt"))
             transistors = loop_figures(columns, corner.vdd, corner.vdd_logic, LOOP_SETTLE_CYCLES * PERIOD,
                                        LOOP_CYCLES)
@@ -71,6 +72,7 @@ def main():
         "full_scale_ua": 1e6 * full_scale,
         "offset_mv": 1e3 * offset,
         "electrode_error_mv": transistors["electrode_error_mv"],
+        "vref_v": reference,
     }
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

@@ -1,5 +1,6 @@
 """Circuit runs that feed the model"""
 
+import math
 import os
 import re
 import subprocess
@@ -12,9 +13,11 @@ from model.pulse import Pulse
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from waveform import WaveformError, crossings, decision_noise, read_wrdata, search_offset  # noqa: E402
+from waveform import WaveformError, average, crossings, decision_noise, read_wrdata, search_offset  # noqa: E402
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAMETER = re.compile(r"^\.param\s", re.IGNORECASE)
+END = re.compile(r"^\.end\s*$", re.IGNORECASE)
 FAILED_RUN = ("simulation(s) aborted", "Timestep too small", "Error on line", "interrupted due to error",
               "Unable to find definition")
 OFFSET_RESOLUTION = 0.25e-3
@@ -60,13 +63,19 @@ def expand(path):
     return lines
 
 
-def run_deck(corner, bench, name, records, replace=None, minutes=30):
-    """Run a bench deck of the project on the corner's models and cells, in the corner's folder.
+def corner_parameters(header):
+    """The .param lines of the corner's header: its supplies and the conditions of the row."""
+    try:
+        with open(header) as handle:
+            return [line.rstrip("\n") for line in handle if PARAMETER.match(line)]
+    except OSError as error:
+        raise CircuitError(f"cannot read {header}: {error}") from error
 
-    ngspice finds its start-up file (one thread, the kit's compiled models) where signoff points it.
+
+def write_deck(corner, bench, name, replace=None):
+    """Write a bench deck of the project for the corner into the corner's folder and return its path.
 
     replace maps whole lines of the deck to new ones, each of which must occur exactly once.
-    Fails unless ngspice exits cleanly and writes every record named in records.
     """
     lines = expand(os.path.join(ROOT, bench))
     for old, new in (replace or {}).items():
@@ -75,10 +84,27 @@ def run_deck(corner, bench, name, records, replace=None, minutes=30):
             raise CircuitError(f"{bench}: {len(places)} lines read '{old}', expected one")
         lines[places[0]] = new
 
-    deck = [lines[0], f".include {corner.header}", f".include {corner.netlist}"] + lines[1:]
+    # Repeat the corner's parameters after the deck's own defaults, since ngspice takes the last .param
+    # of a name. Before them, a deck's .param vref=1.0 would silently override the row's vref.
+    body = lines[1:]
+    ends = [index for index, line in enumerate(body) if END.match(line.strip())]
+    if ends:
+        body = body[:ends[-1]]
+    deck = [lines[0], f".include {corner.header}", f".include {corner.netlist}", *body,
+            *corner_parameters(corner.header), ".end"]
     path = os.path.join(corner.folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(deck) + "\n")
+    return path
+
+
+def run_deck(corner, bench, name, records, replace=None, minutes=30):
+    """Run a bench deck of the project on the corner's models and cells, in the corner's folder.
+
+    ngspice finds its start-up file (one thread, the kit's compiled models) where signoff points it.
+    Fails unless ngspice exits cleanly and writes every record named in records.
+    """
+    path = write_deck(corner, bench, name, replace)
     for record in records:
         stale = os.path.join(corner.folder, record)
         if os.path.exists(stale):
@@ -105,9 +131,27 @@ def run_deck(corner, bench, name, records, replace=None, minutes=30):
     return text
 
 
+def printed(text, name):
+    """The value that an ngspice log prints once as 'name = number' (print or meas)."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise CircuitError(f"the log prints {name} {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise CircuitError(f"{name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise CircuitError(f"{name} is not finite")
+    return value
+
+
 def pulse_of(columns, supply):
-    """The DAC pulse of a dac_pulse record, with time from the enable's rising edge."""
-    for column in ("time", "enable", "current"):
+    """The DAC pulse of a dac_pulse record, with time from the enable's rising edge.
+
+    The pulse's electrode_v is the mean electrode voltage over the enable-high part of the record,
+    the Vref at which the pulse was simulated.
+    """
+    for column in ("time", "enable", "current", "electrode"):
         if column not in columns:
             raise CircuitError(f"pulse record has no column {column}")
     time, enable = columns["time"], columns["enable"]
@@ -118,7 +162,16 @@ def pulse_of(columns, supply):
     current = np.asarray(columns["current"], dtype=float)
     if not np.mean(current) > 0:
         raise CircuitError("pulse current is not positive")
-    return Pulse(np.asarray(time) - rising[0], current, falling[0] - rising[0])
+    pulse = Pulse(np.asarray(time) - rising[0], current, falling[0] - rising[0])
+
+    # electrode voltage while enabled
+    try:
+        pulse.electrode_v = average(time, columns["electrode"], rising[0], falling[0])
+    except WaveformError as error:
+        raise CircuitError(f"pulse record: {error}") from error
+    if not math.isfinite(pulse.electrode_v):
+        raise CircuitError("pulse record: the electrode voltage is not finite")
+    return pulse
 
 
 def simulate_pulse(corner):

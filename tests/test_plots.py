@@ -176,7 +176,7 @@ class Pulse(Files):
         enable = np.clip((time - 10e-6) / 10e-6, 0, 1) * 3.3
         enable[time >= 500e-6] = 0.0
         current = np.where(enable > 0, 2e-6, 1e-12)
-        lines = [" time enable current"] + [f" {t:.6e} {e:.6e} {c:.6e}" for t, e, c in zip(time, enable, current)]
+        lines = [" time enable current electrode"] + [f" {t:.6e} {e:.6e} {c:.6e} 1.0" for t, e, c in zip(time, enable, current)]
         return self.write("dac_pulse.txt", "\n".join(lines) + "\n")
 
     def test_time_from_the_corner_supply_midpoint(self):

@@ -26,9 +26,14 @@ def clock_level(time):
     return 0.0
 
 
-def record(below, invert=False, nand_latch=False, late_capture=False):
-    """Decisions at falling edges follow below[k]; q takes them at the next rising edge."""
-    columns = {name: [] for name in ("time", "clk", "d", "q", "solution")}
+def record(below, invert=False, nand_latch=False, late_capture=False, reference=1.0, solution_reference=None):
+    """Decisions at falling edges follow below[k]; q takes them at the next rising edge.
+
+    The solution steps 5 mV either side of solution_reference, which is the recorded reference
+    unless given.
+    """
+    middle = reference if solution_reference is None else solution_reference
+    columns = {name: [] for name in ("time", "clk", "d", "q", "solution", "reference")}
     for index in range(int(len(below) * PERIOD / STEP)):
         time = index * STEP
         cycle = int(time // PERIOD)
@@ -47,7 +52,8 @@ def record(below, invert=False, nand_latch=False, late_capture=False):
         columns["clk"].append(clock_level(time))
         columns["d"].append(SUPPLY * decision)
         columns["q"].append(SUPPLY * taken)
-        columns["solution"].append(0.995 if level else 1.005)
+        columns["solution"].append(middle - 0.005 if level else middle + 0.005)
+        columns["reference"].append(reference)
     return columns
 
 
@@ -56,41 +62,58 @@ PATTERN = [True, True, False, True, False, False, True, False, True, True, False
 
 class QuantizerFigures(unittest.TestCase):
     def test_clean_record(self):
-        figures = quantizer_figures(record(PATTERN), SUPPLY, 1.0, 0.0)
+        figures = quantizer_figures(record(PATTERN), SUPPLY, 0.0)
         self.assertEqual(figures["hold_errors"], 0)
         self.assertEqual(figures["capture_errors"], 0)
         self.assertEqual(figures["decision_errors"], 0)
         self.assertEqual(figures["cycles"], len(PATTERN) - 1)
 
     def test_nand_latch_fails_hold(self):
-        figures = quantizer_figures(record(PATTERN, nand_latch=True), SUPPLY, 1.0, 0.0)
+        figures = quantizer_figures(record(PATTERN, nand_latch=True), SUPPLY, 0.0)
         zeros = sum(not bit for bit in PATTERN[:-1])
         self.assertEqual(figures["hold_errors"], zeros)
 
     def test_inverted_decision_is_counted(self):
-        figures = quantizer_figures(record(PATTERN, invert=True), SUPPLY, 1.0, 0.0)
+        figures = quantizer_figures(record(PATTERN, invert=True), SUPPLY, 0.0)
         self.assertEqual(figures["decision_errors"], len(PATTERN) - 1)
         self.assertEqual(figures["capture_errors"], 0)
 
     def test_capture_one_cycle_late_is_counted(self):
-        figures = quantizer_figures(record(PATTERN, late_capture=True), SUPPLY, 1.0, 0.0)
+        figures = quantizer_figures(record(PATTERN, late_capture=True), SUPPLY, 0.0)
         changes = sum(PATTERN[index] != PATTERN[index + 1] for index in range(len(PATTERN) - 2))
         changes += PATTERN[0]
         self.assertEqual(figures["capture_errors"], changes)
 
     def test_start_skips_early_cycles(self):
-        figures = quantizer_figures(record(PATTERN), SUPPLY, 1.0, 5.5 * PERIOD)
+        figures = quantizer_figures(record(PATTERN), SUPPLY, 5.5 * PERIOD)
         self.assertEqual(figures["cycles"], len(PATTERN) - 6)
+
+    def test_reference_is_read_from_the_record(self):
+        figures = quantizer_figures(record(PATTERN, reference=0.7), SUPPLY, 0.0)
+        self.assertEqual(figures["decision_errors"], 0)
+        self.assertAlmostEqual(figures["vref_v"], 0.7, places=9)
+
+    def test_solution_about_another_reference_is_counted(self):
+        figures = quantizer_figures(record(PATTERN, reference=1.0, solution_reference=0.7), SUPPLY, 0.0)
+        self.assertEqual(figures["decision_errors"], sum(not bit for bit in PATTERN[:-1]))
+        figures = quantizer_figures(record(PATTERN, reference=0.7, solution_reference=1.0), SUPPLY, 0.0)
+        self.assertEqual(figures["decision_errors"], sum(PATTERN[:-1]))
 
     def test_missing_column_fails(self):
         columns = record(PATTERN)
         del columns["q"]
         with self.assertRaises(WaveformError):
-            quantizer_figures(columns, SUPPLY, 1.0, 0.0)
+            quantizer_figures(columns, SUPPLY, 0.0)
+
+    def test_missing_reference_fails(self):
+        columns = record(PATTERN)
+        del columns["reference"]
+        with self.assertRaises(WaveformError):
+            quantizer_figures(columns, SUPPLY, 0.0)
 
     def test_no_whole_cycle_fails(self):
         with self.assertRaises(WaveformError):
-            quantizer_figures(record(PATTERN), SUPPLY, 1.0, 20 * PERIOD)
+            quantizer_figures(record(PATTERN), SUPPLY, 20 * PERIOD)
 
 
 if __name__ == "__main__":

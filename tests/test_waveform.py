@@ -179,7 +179,7 @@ class LoopWindow(unittest.TestCase):
     def test_loop_full_averages_from_the_same_settling(self):
         lines = deck_lines("loop_full.sp")
         _, period = clock(lines)
-        starts = [value(word[5:]) for words in lines if words[:2] == ["meas", "tran"]
+        starts = [value(word[5:]) for words in lines if words[:3] == ["meas", "tran", "idd_avg"]
                   for word in words if word.startswith("from=")]
-        self.assertEqual(len(starts), 2)
-        self.assertAlmostEqual(starts[1], LOOP_SETTLE_CYCLES * period, delta=1e-9)
+        self.assertEqual(len(starts), 1)
+        self.assertAlmostEqual(starts[0], LOOP_SETTLE_CYCLES * period, delta=1e-9)
