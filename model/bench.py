@@ -10,11 +10,12 @@ from model import circuit, noise  # noqa: E402
 from model.figures import figures  # noqa: E402
 from model.modulator import LoopError  # noqa: E402
 from model.pulse import PulseError  # noqa: E402
+from model.reading import ReadingError, drift_figures  # noqa: E402
 from model.spectrum import SpectrumError  # noqa: E402
 from model.transfer import TransferError  # noqa: E402
 
-FAILURES = (circuit.CircuitError, noise.NoiseError, PulseError, LoopError, SpectrumError, TransferError,
-            ValueError)
+FAILURES = (circuit.CircuitError, noise.NoiseError, PulseError, LoopError, ReadingError, SpectrumError,
+            TransferError, ValueError)
 
 
 def main():
@@ -35,10 +36,16 @@ def main():
         print(f"model: running the loop model at {corner.name}", flush=True)
         results = figures(pulse, offset, dac_noise, threshold_noise,
                           decision_noise_v=1e-6 * decision["decision_noise_uv"])
+
+        # drift and noise of 2 Hz readings at a still input
+        print(f"model: running the drift records at {corner.name}", flush=True)
+        results.update(drift_figures(pulse, offset, dac_noise, threshold_noise,
+                                     decision_noise_v=1e-6 * decision["decision_noise_uv"]))
     except FAILURES as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
+    results["vref_v"] = pulse.electrode_v
     results["offset_mv"] = 1e3 * offset
     results["dac_noise_1hz_pa"] = 1e12 * noise.psd(dac_noise, 1.0) ** 0.5
     results["dac_noise_exponent"] = dac_noise.exponent

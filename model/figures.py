@@ -42,18 +42,11 @@ def figures(pulse, offset_v, dac_noise, threshold_noise, fs=FS_HZ, cell=None, in
     scale = loop.full_scale if input_scale is None else input_scale
 
     # sine input with DAC noise, then with the comparator noise as well, for every seed
-    skip = loop.settle_cycles()
-    cycles = skip + RECORD_CYCLES
-    drive = loop.sine_drive(scale / 2, scale / 4, SIGNAL_HZ, cycles)
     plain, total = [], []
     for seed in seeds:
-        errors = loop.dac_errors(dac_noise, cycles, seed)
-        thresholds = loop.threshold_noise(threshold_noise, cycles, seed + THRESHOLD_SEED)
-        thresholds = thresholds + loop.decision_noise(decision_noise_v, cycles, seed + DECISION_SEED)
-        _, bits = loop.run_series(drive, errors=errors, keep_bits=True)
-        plain.append(sndr(bits[skip:], fs, SIGNAL_HZ, BAND_HZ))
-        _, bits = loop.run_series(drive, errors=errors, thresholds=thresholds, keep_bits=True)
-        total.append(sndr(bits[skip:], fs, SIGNAL_HZ, BAND_HZ))
+        plain_bits, total_bits = sine_records(loop, scale, dac_noise, threshold_noise, decision_noise_v, seed)
+        plain.append(sndr(plain_bits, fs, SIGNAL_HZ, BAND_HZ))
+        total.append(sndr(total_bits, fs, SIGNAL_HZ, BAND_HZ))
     plain_db = np.array([run["sndr_db"] for run in plain])
     total_db = np.array([run["sndr_db"] for run in total])
 
@@ -90,6 +83,19 @@ def figures(pulse, offset_v, dac_noise, threshold_noise, fs=FS_HZ, cell=None, in
         "full_scale_ua": 1e6 * loop.full_scale,
         "pulse_charge_nc": 1e9 * loop.charge,
     }
+
+
+def sine_records(loop, scale, dac_noise, threshold_noise, decision_noise_v, seed):
+    """Settled bits of one noise seed at the sine input, with DAC noise alone and with all noise."""
+    skip = loop.settle_cycles()
+    cycles = skip + RECORD_CYCLES
+    drive = loop.sine_drive(scale / 2, scale / 4, SIGNAL_HZ, cycles)
+    errors = loop.dac_errors(dac_noise, cycles, seed)
+    thresholds = loop.threshold_noise(threshold_noise, cycles, seed + THRESHOLD_SEED)
+    thresholds = thresholds + loop.decision_noise(decision_noise_v, cycles, seed + DECISION_SEED)
+    _, plain = loop.run_series(drive, errors=errors, keep_bits=True)
+    _, total = loop.run_series(drive, errors=errors, thresholds=thresholds, keep_bits=True)
+    return plain[skip:], total[skip:]
 
 
 def tone_inputs(fractions, ones, densities=TONE_DENSITIES, points=TONE_POINTS):
