@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop unit venv layout netlist test signoff clean
+.PHONY: loop unit venv layout netlist test signoff clean vref-low
 
 # numpy for the model and its tests, from the package registry
 venv: $(PYTHON)
@@ -20,6 +20,11 @@ $(PYTHON): model/requirements.txt
 # whole loop on transistors at one corner
 loop: netlist
 	$(SIGNOFF) sim signoff/feedback_dac.toml loop --corner $(CORNER)
+
+# loop and model rows at Vref 0.7 V at slow_cold and fast_hot, which CI leaves out to stay within
+# 30 minutes; signoff's verdicts, failures too, go into doc/vref_low.rst
+vref-low: venv netlist
+	python3 doc/recorded_runs.py vref_low
 
 unit: venv
 	$(PYTHON) tests/run_tests.py
