@@ -15,9 +15,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from model import circuit, noise  # noqa: E402
-from model.figures import BAND_HZ, FS_HZ, OSR16_HZ, RECORD_CYCLES, SEED, SIGNAL_HZ  # noqa: E402
+from model.figures import BAND_HZ, FS_HZ, OSR16_HZ, SEEDS, SIGNAL_HZ, sine_records  # noqa: E402
 from model.modulator import Loop, LoopError  # noqa: E402
 from model.pulse import Cell, PulseError  # noqa: E402
+from model.reading import ReadingError, drift_figures  # noqa: E402
 from model.spectrum import SpectrumError, power_bins, sndr  # noqa: E402
 from model.transfer import COUNT_CYCLES, TransferError, dc_transfer, widest_flat_step  # noqa: E402
 from waveform import WaveformError, read_wrdata  # noqa: E402
@@ -34,7 +35,13 @@ DENSITY_UNIT = r"pA/$\sqrt{\mathrm{Hz}}$"
 DPI = 100
 
 # logged model figures that the plots recompute, with the tolerance of their printed digits
-CHECKED = {"sndr_db": 1e-3, "sndr_total_db": 1e-3, "deadzone_osr16_pct": 1e-3, "deadzone_osr512_pct": 1e-3}
+CHECKED = {"sndr_db": 1e-3, "sndr_total_db": 1e-3, "deadzone_osr16_pct": 1e-3, "deadzone_osr512_pct": 1e-3,
+           "allan_1s_pa": 1e-2, "allan_10s_pa": 1e-2, "allan_100s_pa": 1e-2}
+
+# Allan deviation plot: taus in s over the model bench's own 1000 s records
+ALLAN_TAUS_S = (0.5, 1, 2, 5, 10, 20, 50, 100, 200)
+ALLAN_RECORD_S = 1000
+ALLAN_RUNS = (("Vref 1.0 V", "tt"), ("Vref 0.7 V", "tt_vref_0.7"))
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
@@ -44,8 +51,8 @@ class PlotError(Exception):
     pass
 
 
-FAILURES = (PlotError, circuit.CircuitError, noise.NoiseError, PulseError, LoopError, SpectrumError, TransferError,
-            WaveformError, OSError, ValueError)
+FAILURES = (PlotError, circuit.CircuitError, noise.NoiseError, PulseError, LoopError, ReadingError, SpectrumError,
+            TransferError, WaveformError, OSError, ValueError)
 
 
 # Reading runs
@@ -306,7 +313,7 @@ def model_inputs(tables, folder):
     dac_noise = noise.fit(*noise.read_record(os.path.join(folder, "dac_noise.txt")))
     threshold_noise = noise.fit(*noise.read_record(os.path.join(folder, "comparator_noise.txt")))
     logged = read_figures(os.path.join(folder, "command.log"))
-    for name in ["offset_mv"] + list(CHECKED):
+    for name in ["offset_mv", "decision_noise_uv"] + list(CHECKED):
         if name not in logged:
             raise PlotError(f"{folder}/command.log has no {name}")
     return pulse, 1e-3 * logged["offset_mv"], dac_noise, threshold_noise, logged
@@ -323,20 +330,19 @@ def draw_spectrum(plt, pulse, offset, dac_noise, threshold_noise, logged):
     loop = Loop.of_cell(pulse, FS_HZ, Cell(), offset)
     scale = loop.full_scale
 
-    # sine input with DAC noise, then with the comparator noise as well
-    skip = loop.settle_cycles()
-    cycles = skip + RECORD_CYCLES
-    drive = loop.sine_drive(scale / 2, scale / 4, SIGNAL_HZ, cycles)
-    errors = loop.dac_errors(dac_noise, cycles, SEED)
-    thresholds = loop.threshold_noise(threshold_noise, cycles, SEED + 1)
-    print("model_spectrum: running the loop with DAC noise", flush=True)
-    _, plain = loop.run_series(drive, errors=errors, keep_bits=True)
-    print("model_spectrum: running the loop with DAC and comparator noise", flush=True)
-    _, total = loop.run_series(drive, errors=errors, thresholds=thresholds, keep_bits=True)
-    plain, total = plain[skip:], total[skip:]
-    plain_db = sndr(plain, FS_HZ, SIGNAL_HZ, BAND_HZ)["sndr_db"]
-    total_db = sndr(total, FS_HZ, SIGNAL_HZ, BAND_HZ)["sndr_db"]
-    print(f"model_spectrum: sndr_db {plain_db:.4f}, sndr_total_db {total_db:.4f}")
+    # sine input for every seed, the worst of which the model bench prints
+    print(f"model_spectrum: running the loop with {len(SEEDS)} noise seeds", flush=True)
+    decision_noise_v = 1e-6 * logged["decision_noise_uv"]
+    runs = []
+    for seed in SEEDS:
+        plain, total = sine_records(loop, scale, dac_noise, threshold_noise, decision_noise_v, seed)
+        plain_db = sndr(plain, FS_HZ, SIGNAL_HZ, BAND_HZ)["sndr_db"]
+        total_db = sndr(total, FS_HZ, SIGNAL_HZ, BAND_HZ)["sndr_db"]
+        runs.append((plain_db, total_db, seed, plain, total))
+    plain_db, _, plain_seed, plain, _ = min(runs, key=lambda run: run[0])
+    _, total_db, total_seed, _, total = min(runs, key=lambda run: run[1])
+    print(f"model_spectrum: sndr_db {plain_db:.4f} (seed {plain_seed}), "
+          f"sndr_total_db {total_db:.4f} (seed {total_seed})")
     agree(logged, "sndr_db", plain_db)
     agree(logged, "sndr_total_db", total_db)
 
@@ -351,7 +357,7 @@ def draw_spectrum(plt, pulse, offset, dac_noise, threshold_noise, logged):
     axes.set_ylim(-140, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dBFS (Hann, 2^18 points)")
-    axes.set_title(f"Model bitstream at tt, {SIGNAL_HZ:g} Hz sine at half scale, SNDR {plain_db:.1f} dB")
+    axes.set_title(f"Model bitstream at tt, {SIGNAL_HZ:g} Hz sine at half scale, worst of {len(SEEDS)} seeds")
     axes.legend(loc="upper center", bbox_to_anchor=(0.6, 1))
     figure.tight_layout()
     save(plt, figure, "model_spectrum.png")
@@ -389,6 +395,52 @@ def draw_transfer(plt, pulse, offset, logged):
     save(plt, figure, "dc_transfer.png")
 
 
+def allan_curve(pulse, offset, dac_noise, threshold_noise, logged):
+    """Allan deviation at ALLAN_TAUS_S of the model bench's drift records, in pA."""
+    found = drift_figures(pulse, offset, dac_noise, threshold_noise, 1e-6 * logged["decision_noise_uv"],
+                          taus=ALLAN_TAUS_S, record_s=ALLAN_RECORD_S)
+    for name in ("allan_1s_pa", "allan_10s_pa", "allan_100s_pa"):
+        agree(logged, name, found[name])
+    return ALLAN_TAUS_S, [found[f"allan_{tau:g}s_pa"] for tau in ALLAN_TAUS_S]
+
+
+def draw_allan(plt, curves, name="allan_deviation.png"):
+    """Allan deviation of the readings against tau, one curve for each label."""
+    from matplotlib import ticker
+
+    if not curves:
+        raise PlotError("no Allan deviation curve to draw")
+    checked = {}
+    for label, (taus, deviations) in curves.items():
+        taus = np.asarray(taus, dtype=float)
+        deviations = np.asarray(deviations, dtype=float)
+        if taus.ndim != 1 or taus.shape != deviations.shape or len(taus) < 2:
+            raise PlotError(f"{label}: needs at least two taus with one deviation each")
+        if not (np.all(np.isfinite(taus)) and np.all(np.isfinite(deviations))):
+            raise PlotError(f"{label}: taus and deviations must be finite")
+        if np.any(taus <= 0) or np.any(deviations <= 0) or np.any(np.diff(taus) <= 0):
+            raise PlotError(f"{label}: taus must rise and both must be positive on log axes")
+        checked[label] = taus, deviations
+
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    for label, (taus, deviations) in checked.items():
+        print(f"allan_deviation: {label} {deviations[0]:.2f} pA at {taus[0]:g} s, "
+              f"{deviations[-1]:.2f} pA at {taus[-1]:g} s")
+        axes.loglog(taus, deviations, marker="o", markersize=4, linewidth=1.2, label=label)
+
+    # label both axes in plain numbers
+    axes.yaxis.set_major_locator(ticker.LogLocator(subs=(1.0, 2.0, 3.0, 5.0)))
+    for axis in (axes.xaxis, axes.yaxis):
+        axis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+        axis.set_minor_formatter(ticker.NullFormatter())
+    axes.set_xlabel("tau (s)")
+    axes.set_ylabel("Allan deviation (pA)")
+    axes.set_title("Allan deviation of the 2 Hz readings")
+    axes.legend(loc="upper right")
+    figure.tight_layout()
+    save(plt, figure, name)
+
+
 def main():
     started = time.time()
     try:
@@ -412,6 +464,13 @@ def main():
         pulse, offset, dac_noise, threshold_noise, logged = inputs
         draw_spectrum(plt, pulse, offset, dac_noise, threshold_noise, logged)
         draw_transfer(plt, pulse, offset, logged)
+
+        # Allan deviation at both ends of the Vref range
+        curves = {}
+        for label, folder in ALLAN_RUNS:
+            inputs = model_inputs(tables, os.path.join(model_runs, "model", folder))
+            curves[label] = allan_curve(*inputs)
+        draw_allan(plt, curves)
     except FAILURES as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
