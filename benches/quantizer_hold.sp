@@ -46,16 +46,20 @@ Cw_q q 0 8f
 Cw_en en 0 10f
 Cw_enn en_n 0 10f
 
-* Tight truncation control: with the default trtol the solver stalls at the clock source's corners.
-* The 10 pS junction shunt, as in the loop benches, stops a stall at ff, 70 C and 3.0 V.
 * First-order gear, as in the loop benches: with Vref at 0.7 V second-order gear stalled at 8.9 ms.
-.option trtol=1 gmin=1e-11 maxord=1
+* On second-order gear the default trtol stalled at the clock source's corners and trtol=1 was
+* needed. On first-order gear the default runs through at every corner, both Vref values and the
+* crossings, in about 0.4 of the time that trtol=1 takes; trtol=14 stalled at slow_cold.
+* The 10 pS junction shunt, as in the loop benches, stops a stall at ff, 70 C and 3.0 V.
+.option trtol=7 gmin=1e-11 maxord=1
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(d) v(q) v(solution) v(vref)
-tran 1u 20m 0 5u
+* Ten periods: the electrode's pattern repeats every three, so the eight cycles counted after the
+* first two see each of its decisions at least twice.
+tran 1u 10m 0 5u
 let reference = v(vref)
 wrdata quantizer.txt clk d q solution reference
 .endc

@@ -151,6 +151,13 @@ stopped with 'timestep too small' at 3.05 ms, a solver stall of the kind that th
 meet (see the design notes), so its two rows are not measured there by this run. The same bench
 with first-order gear (``.option maxord=1`` in place of trtol=1) ran at all six corners, the three
 signed-off ones and the three crossings, with no hold, capture or decision error
-(``signoff sim`` of quantizer_hold, 2026-12-24). CI keeps second-order gear with trtol=1, which
-runs at the signed-off corners in a third of the time. The run before every block was drawn
+(``signoff sim`` of quantizer_hold, 2026-12-24). The run before every block was drawn
 (2026-12-23) also met every row, after ``gmin=1e-11`` cured a stall at ff_hot_low_vdd.
+
+The hold bench has since moved to first-order gear at the default trtol and a 10 ms run. That
+bench alone was run at the three crossings on 2026-12-24 with::
+
+    signoff sim crossings/crossings.toml quantizer_hold --corner ss_cold_low_r,ff_hot_low_vdd,ff_hot_high_r --samples 0
+
+and gave no hold, capture or decision error in its 8 counted cycles at each of them. The table
+above keeps the figures of the 20 ms bench.

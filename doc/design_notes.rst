@@ -675,3 +675,85 @@ CI under 30 minutes with every block extracted
    run, on the same sources apart from documents, took 1433 s (feedback_dac 1353 s). Earlier
    runs on the same sources varied by 18%, so a slower machine can still take CI near 30
    minutes.
+
+Vref at 0.7 V
+-------------
+
+Model decks ran at the deck's own Vref
+   The model and the agreement bench write their own decks, and ``.include header`` came ahead
+   of the deck's lines. Once the benches took Vref from ``.param vref=1.0``, a row's
+   ``at = {vref = 0.7}`` would have reached the header only, ahead of the deck's default, and
+   ngspice takes the last ``.param`` of a name, so every 0.7 V model figure would silently have
+   been the 1.0 V one. model/circuit.py now repeats the header's ``.param`` lines after the deck's
+   own, just ahead of ``.end``, and the model prints the electrode voltage of its own pulse record
+   (``model.vref_v``). tests/test_model_circuit.py runs ngspice on such a deck at 0.7 V and
+   0.85 V. At tt the model's own offset search gave 0.375 mV at 0.7 V and 0.125 mV at 1.0 V, the
+   same as ``comparator_offset`` with no mismatch at each.
+
+Offset search fixed at 1.0 V
+   The offset search set each trial level with ``alter vsolution dc = 1.0 + level``, which would
+   have put the solution back at 1.0 V while the reference followed vref. The level is now a
+   source of its own in series with the solution source, which stays at {vref}, so the search
+   alters the level alone. With no mismatch at tt the search gives 0.125 mV at 1.0 V, as before.
+
+Hold bench judged against a fixed 1.0 V
+   The hold bench's measure compared the solution with a reference of 1.0 V written in
+   benches/post.py, so at 0.7 V every decision would have counted as wrong. The deck now records
+   the comparator's reference pin, and each decision is judged against the reference at that
+   instant.
+
+Hold bench stall at Vref 0.7 V
+   At tt with Vref at 0.7 V, ``quantizer_hold`` stopped with 'timestep too small' at 8.91 ms,
+   trouble with node clk, the same kind of stall as in the loop benches. With first-order gear
+   added to its trtol=1 it ran through at all three corners at 0.7 V and 1.0 V, with no hold,
+   capture or decision error (``signoff sim`` of a copy of the deck, 2026-12-24), and the bench
+   now takes it.
+
+Noise sweeps from 1 mHz
+   The drift figures need the .noise spectra down to 1 mHz, so the DAC's sweep now starts at
+   1/1024 Hz in place of 1/64 Hz and the comparator's at 1 mHz in place of 1 Hz. Both rows read
+   the same point at 1 Hz. The model's fit of the DAC spectrum moved with the longer sweep, its
+   exponent from 1.080 to 1.087 and its density at 1 Hz from 77.90 to 78.25 pA/sqrt(Hz) at tt,
+   and ``model.sndr_db`` at tt from 66.81 dB to 66.54 dB. ``dac_noise.rms_pa`` now covers 1 mHz to
+   1 Hz.
+
+Leakage lost in the kickback
+   A ``meas avg`` of the electrode source's current over whole clock periods read about 4 pA at
+   tt, against -0.011 pA found later. The comparator kicks the electrode with spikes of about
+   0.2 mA lasting nanoseconds, and the measure's sum over them does not cancel to a few pA. The
+   leakage bench now integrates the source's current on a 1 nF capacitor through a controlled
+   source, which takes the simulator's own steps, and reads the charge in the quiet low phase of
+   the clock; consecutive periods agree within 0.002 pA. The capacitor needs ``.ic v(charge)=0``,
+   without which the operating point was singular and fell back to a transient start.
+
+Shunts in the leakage figure
+   signoff's 1 pS gshunt alone reads V times 1 pS at the electrode. The leakage bench runs once
+   with gshunt=0 and once with 1 pS. At tt the difference is 1.004 and 1.006 times V times 1 pS
+   at 1.0 V and 0.7 V, so the electrode is one node. At fast_hot it is 1.26 and 1.36 times,
+   because the shunt also pulls down a floating node inside the off DAC (mirror_out, from 3.50 V
+   to 1.73 V at the operating point), and the off output cascode then sources about 0.2 pA less.
+   The kit's PSP model takes no gmin (it carries its own 1e-15 S from drain to source), and gmin
+   from 1e-15 to 1e-9 moved the figure by under 0.003 pA. The deck sets gmin=1e-15, so that a
+   junction added later at the electrode, such as a pad's diode, would not hide behind it.
+
+CI within 200 core-minutes
+--------------------------
+
+Hold bench at the default truncation tolerance
+   The clean-clone CI run at the end of the Vref 0.7 V work took 202 core-minutes of benches, 25
+   of them in the hold bench, about 8 minutes a corner at trtol=1. On first-order gear the
+   default trtol runs the bench through: over 10 ms it took 77 to 90 s a run at the three
+   corners and both Vref values and 83 s a run at the three crossings, against 195 to 200 s at
+   trtol=1, every run with no hold, capture or decision error (``signoff sim`` of
+   quantizer_hold, 2026-12-24). trtol=14 stalled at slow_cold at 8.42 ms, trouble with node clk.
+   The bench now runs 10 ms in place of 20 ms. The electrode's pattern repeats every three
+   periods, so the 8 counted cycles see each of its decisions at least twice.
+
+Offset search with 2 mV steps
+   The offset search stepped 4 mV out from zero before it bisected, about 6.0 trials a sample
+   for a sigma of 1.8 mV. With 2 mV steps it takes about 5.3, and every level stays on the
+   0.25 mV grid of the bisection, so the result is the same cell. At tt with 10 samples at each
+   Vref (``signoff sim ... comparator_offset --corner tt --samples 10``, 2026-12-24), all 20
+   offsets came out the same, 13 of them in 5 trials in place of 6, and the run took 401
+   CPU-seconds against 443. The most trials rise from 8 to 11, for a threshold near the ends of
+   the ±16 mV range.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again after the first blocks met their
 rows on the schematic (R10 to R14), and once more before the comparator, retimer and down-shifter
-were drawn (R15 to R18). Each finding below was worked out by hand arithmetic or a
+were drawn (R15 to R19). Each finding below was worked out by hand arithmetic or a
 behavioural model, and the plan was changed before the work it concerns. No limit of the
 specification was eased. The last column names the bench or row that now covers the case.
 
@@ -167,6 +167,18 @@ specification was eased. The last column names the bench or row that now covers 
        and the loop decks at trtol=14, with the same figures.
      - CI's printed time for each configuration (README, Running it): 1675 s on a clean clone
        on 2026-12-24, with every row at every corner.
+   * - R16
+     - The model writes its own decks with the corner's header first, so a deck's
+       ``.param vref=1.0`` comes after a row's ``at`` value, and ngspice takes the last. Every
+       0.7 V model figure (pulse, noise, offset, SNDR, wander) would silently be the 1.0 V one.
+     - high
+     - A command bench writes the corner's parameters after the deck's defaults, and the model
+       prints the electrode voltage of its own pulse record.
+     - Rows ``model_vref_low_readback`` (``model.vref_v``, 0.7 V at tt in CI, and at slow_cold
+       and fast_hot in doc/vref_low.rst) and ``loop_vref_low_readback``; tests/test_model_circuit.py
+       runs such a deck in ngspice at 0.7 V and 0.85 V. The model's own offset at tt reads
+       0.375 mV at 0.7 V and 0.125 mV at 1.0 V, as ``comparator_offset`` with no mismatch does at
+       each (``signoff sim``, 2026-12-24).
    * - R17
      - A 20 fF detour on a regenerative node gives 17 to 54 mV of offset, outside the search's
        16 mV, so the search fails to bracket and the planted fault counts as a broken run, not
@@ -187,6 +199,16 @@ specification was eased. The last column names the bench or row that now covers 
        with no mismatch); row ``comparator_systematic_offset`` on Magic's netlist of the drawn
        comparator; the wiring differences of drain_p/drain_n and out_p/out_n from
        layout/wiring_balance.py.
+   * - R19
+     - Two drift figures would measure the simulator. The kit's mismatch terms have no
+       temperature coefficient, so a simulated offset drift only reweights a fixed mismatch, and
+       signoff's 1 pS gshunt alone gives 0.7 pA of leakage at 0.7 V.
+     - low
+     - No offset drift run; the datasheet says why. The leakage bench sets gshunt=0.
+     - benches/leakage.sp runs with gshunt 0 and 1 pS. At tt the difference is 1.004 and 1.006
+       times V times 1 pS at 1.0 V and 0.7 V. At fast_hot it is 1.26 and 1.36 times, because the
+       shunt also moves a floating node of the off DAC (design notes, Shunts in the leakage
+       figure). Row ``electrode_leakage`` (stretch, fast_hot, both Vref values).
    * - D1
      - After reset the decimator's combs hold zero, so the first word of a constant density
        of 0.5 reads 65,536 where the settled word is 131,072. If valid pulses for that word, a

@@ -33,7 +33,7 @@ with every figure is doc/datasheet.rst.
    |StrongARM |    |DFF, RTZ|    |PTAT core| clk -->| bit, clk,  +-clk_logic---->| sinc2/512 |-> valid
    |+ SR latch|    |  gate  |    |+ output |reset_n>| reset_n    +-reset_logic_n>|           |
    +-^----^---+    +--------+    +----+----+        +------------+               +-----------+
-     |    | vref (1.0 V)              | 2 uA pulses
+     |    | vref (0.7-1.0 V)          | 2 uA pulses
      |    +--- reference              v
      +------------------------- electrode --+-- Rct 500k --+-- solution = Vref
                                             +-- Cdl 0.32u -+
@@ -48,6 +48,7 @@ with every figure is doc/datasheet.rst.
 | Logic supply vdd_logic | 1.08 | 1.2 | 1.32 | V |
 | Temperature | 0 | 27 | 70 | C |
 | Clock | | 1024 | | Hz |
+| Vref, reference and solution | 0.7 | 1.0 | 1.0 | V |
 | Pulse current, untrimmed | 1.4 | 2.0 | 2.6 | uA |
 | Pulse length | | 488 | | us |
 | Full scale (Q fs) | | 1.0 | | uA |
@@ -60,8 +61,8 @@ with every figure is doc/datasheet.rst.
 | vdd_logic | supply | 1.2 V | down-shifter output stage and decimator |
 | clk | input | vdd | 1024 Hz, 50% duty, parked low when stopped |
 | reset_n | input | vdd | asynchronous clear of the retimer, keeps the DAC off until the first decision |
-| vref | input | 1.0 V | comparator reference, expected through 10 kOhm with 100 pF to vss |
-| electrode | inout | about 1.0 V | DAC output and comparator input |
+| vref | input | 0.7 V to 1.0 V | comparator reference, expected through 10 kOhm with 100 pF to vss |
+| electrode | inout | about vref | DAC output and comparator input |
 | bit_logic | output | vdd_logic | retimed bit for the decimator |
 | clk_logic | output | vdd_logic | inverted clock, so the decimator samples at the falling edge of clk |
 | reset_logic_n | output | vdd_logic | reset_n shifted down, drives the decimator's rst_n so both domains leave reset together |
@@ -215,6 +216,7 @@ CI and are make targets whose results are recorded in doc/:
 | Target | Run | Record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.rst |
+| `make vref-low` | the loop and model rows at Vref 0.7 V at slow_cold and fast_hot, which CI leaves out | doc/vref_low.rst |
 | `make long_run` | the loop on transistors through the down-shifter and the decimator in d_cosim, 2080 cycles at tt | doc/long_run.rst |
 | `make plots` | the datasheet's curves, from fresh bench runs and the model | doc/*.png |
 | `make rows RUN="..."` | the datasheet's table of rows from the last `signoff run` of each configuration | doc/rows.rst |
