@@ -10,7 +10,7 @@ electrode is below Vref, the DAC sources a 2 uA pulse into it for the clk-high h
 period. In lock the average DAC current equals the Faradaic current Iin, so the density of ones
 in the bitstream is Iin / (Q fs), where Q is the charge of one pulse (about 0.94 nC at tt) and
 Q fs is the full scale (about 0.96 uA at tt; both from the extracted DAC core's simulated pulse,
-in the ripple bench and the model bench of the CI run of 2026-12-24 that took 1433 s). A sinc2 decimator on the 1.2 V supply turns the
+in the ripple bench and the model bench of the CI run of 2026-12-24 that took 1243 s). A sinc2 decimator on the 1.2 V supply turns the
 bitstream into a 19-bit word at 2 Hz.
 
 The DAC is a self-biased weak-inversion PTAT current source that is switched fully off between
@@ -30,7 +30,7 @@ use sg13_hv devices.
        |+ SR latch|    |  gate  |    |+ output |reset_n>| reset_n    +-reset_logic_n>|           |
        +-^----^---+    +---^----+    +----+----+        +------------+               +-----------+
          |    |            +- reset_n     | 2 uA pulses
-         |    +- vref (1.0 V)             v
+         |    +- vref (0.7-1.0 V)         v
          +------------------------- electrode --+-- Rct --+-- solution
                                                 +-- Cdl --+
                                                 +-- Iin --+
@@ -64,11 +64,11 @@ Ports
      - asynchronous clear of the retimer, so the DAC stays off until the first real decision
    * - vref
      - input
-     - 1.0 V
+     - 0.7 to 1.0 V
      - comparator reference, expected through 10 kOhm with 100 pF to vss
    * - electrode
      - inout
-     - about 1.0 V
+     - about vref
      - DAC output and comparator input
    * - bit_logic
      - output
@@ -122,6 +122,11 @@ Operating conditions
      - 1024
      -
      - Hz
+   * - Vref, and the solution that it holds
+     - 0.7
+     - 1.0
+     - 1.0
+     - V
    * - Input current Iin
      - 0
      -
@@ -139,7 +144,7 @@ parked clock never holds it on.
 
 The full scale follows the corner's own pulse charge. It is about 0.80 uA at the slow corner
 (ss, 3.0 V, 0 C) and 1.21 uA at the fast corner (ff, 3.6 V, 70 C), from the extracted core's
-pulse in the model bench of the CI run of 2026-12-24 that took 1433 s, so you calibrate the
+pulse in the model bench of the CI run of 2026-12-24 that took 1243 s, so you calibrate the
 conversion gain once per part, for example with a known current.
 
 The decimator samples bit_logic at each rising edge of clk_logic. It integrates twice and
@@ -148,6 +153,86 @@ d times 262,144. Its rst_n is reset_n shifted down by the down-shifter, so both 
 reset in the same clock cycle. The first word after the release covers only 512 samples of the
 loop and is not flagged. valid is first high after 1024 samples and then every 512 samples, for
 one clk_logic cycle each time.
+
+Vref from 0.7 V to 1.0 V
+------------------------
+
+You can set Vref anywhere from 0.7 V to 1.0 V with no change to the circuit. The solution follows
+Vref, and the loop holds the electrode at it. At 0.7 V the comparator's PMOS input pair and the
+DAC's output cascode have 0.3 V more headroom than at 1.0 V, so the conversion gain, the offset
+and the noise stay where they are. The table gives the rows at both ends. Figures at tt come from
+the CI run of 2026-12-24 that took 1243 s. The loop and model figures at slow_cold and fast_hot at
+0.7 V come from ``make vref-low`` (doc/vref_low.rst), since CI runs them at tt alone. Every bench
+prints the Vref that it ran at, read from a node, and the model prints the electrode voltage of
+its own pulse record, so a 0.7 V figure cannot silently be a 1.0 V one.
+
+.. list-table:: Rows at Vref 1.0 V and 0.7 V, extracted blocks and the model
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt, 1.0 V
+     - tt, 0.7 V
+     - slow_cold, 1.0 V
+     - slow_cold, 0.7 V
+     - fast_hot, 1.0 V
+     - fast_hot, 0.7 V
+   * - Pulse current, uA
+     - 1.4 to 2.6
+     - 1.929
+     - 1.929
+     - 1.602
+     - 1.602
+     - 2.435
+     - 2.435
+   * - Comparator offset sigma, 30 samples, mV
+     - < 5
+     - 1.65
+     - 1.69
+     -
+     -
+     -
+     -
+   * - Comparator noise at 1 Hz, uV/sqrt(Hz)
+     - <= 15
+     - 7.94
+     - 7.96
+     - 7.63
+     - 7.67
+     - 8.38
+     - 8.40
+   * - Electrode error over 128 cycles, mV
+     - <= 10
+     - 2.52
+     - 2.66
+     - 1.90
+     - 2.02
+     - 3.17
+     - 3.17
+   * - Bitstream density at 0.3 uA
+     - 0.255 to 0.345 at tt
+     - 0.3125
+     - 0.3125
+     - 0.383
+     - 0.383
+     - 0.250
+     - 0.250
+   * - Model SNDR, DAC noise, dB
+     - >= 58
+     - 66.54
+     - 66.73
+     - 66.63
+     - 66.63
+     - 67.60
+     - 67.60
+   * - Model SNDR with the comparator's noise, dB
+     - >= 58
+     - 63.78
+     - 63.84
+     - 63.58
+     - 63.54
+     - 64.52
+     - 64.85
 
 Performance
 -----------
@@ -185,7 +270,7 @@ at the corner (benches/comparator_decision.sp, extracted comparator loaded by th
 The sum is added to the comparator's .noise as white threshold noise, one independent sample a
 decision, in ``model.sndr_total_db``.
 
-.. list-table:: Decision noise, from the model bench of the CI run of 2026-12-24 that took 1433 s, extracted comparator
+.. list-table:: Decision noise, from the model bench of the CI run of 2026-12-24 that took 1243 s, extracted comparator
    :header-rows: 1
 
    * - Figure
@@ -222,6 +307,70 @@ At tt, with the comparator still simulated from its schematic, adding it took
 comparator).
 
 .. include:: rows.rst
+
+Drift and noise of a reading
+----------------------------
+
+A still input current should give a still reading. The table lists what moves it, each in its
+own unit and in pA at the input, at tt unless it says otherwise. Figures come from the CI run of
+2026-12-24 that took 1243 s. The model figures are for a still 0.3 uA input over 1000 s of 2 Hz
+readings, averaged over 16 noise seeds, with the DAC's and the comparator's .noise from 1 mHz and
+the decision noise, all simulated on the extracted blocks at the corner. Full scale is 0.960 uA
+at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 22 30
+
+   * - Source
+     - Own unit
+     - At the input
+     - Run and source
+   * - Conversion gain, box TC of the pulse charge over 0, 27 and 70 C
+     - +3,091 ppm/K at tt, +3,102 at slow_cold, +3,082 at fast_hot process and supply
+     - -927 pA/K at a 0.3 uA reading, -2,970 pA/K at full scale
+     - ``dac_tc``, extracted core
+   * - Leakage at ff and 70 C, DAC held off, comparator clocked, gshunt = 0
+     - -3.11 pA at Vref 1.0 V, -5.43 pA at 0.7 V (2.6 and 4.5 ppm of the 1.21 uA full scale there)
+     - the same
+     - ``leakage``, extracted blocks
+   * - Allan deviation at tau 1 s, 10 s and 100 s, Vref 1.0 V
+     - 52, 34.5 and 36 ppm of full scale
+     - 50.2, 33.1 and 34.8 pA
+     - ``model``
+   * - Allan deviation at tau 1 s, 10 s and 100 s, Vref 0.7 V
+     - 52, 33.7 and 36 ppm of full scale
+     - 50.2, 32.4 and 34.6 pA
+     - ``model``
+   * - Allan deviation at tau 100 s with the white noise alone, Vref 1.0 V and 0.7 V
+     - 4.5 and 5.0 ppm of full scale
+     - 4.3 and 4.8 pA
+     - ``model``
+   * - Noise of a reading from 1 mHz to 1 Hz, rms, Vref 1.0 V and 0.7 V
+     - 102 ppm of full scale at both
+     - 98.3 and 98.1 pA
+     - ``model``
+   * - Comparator offset, 30 samples, untrimmed
+     - sigma 1.65 mV at 1.0 V and 1.69 mV at 0.7 V, systematic 0.375 mV
+     - sigma 3.3 nA and 3.4 nA, systematic 0.75 nA
+     - ``comparator_offset``, extracted comparator
+
+The gain follows the PTAT current, so you calibrate it against temperature, or hold the part at a
+known temperature. A reading's offset is the comparator's offset over the cell's Rct (500 kOhm
+here), a fixed error of each part that a zero-current calibration removes. Its drift is not
+simulated, because the kit's mismatch terms carry no temperature coefficient, and a simulated
+offset drift would only reweight a fixed mismatch. The leakage is the electrode current of the
+whole IP held idle, in the sign of the measured current, so it adds to a reading as it stands.
+The configuration's 1 pS shunt from every node to ground alone would read V times 1 pS, so the
+leakage bench runs without it. Below 10 s the Allan deviation falls as white noise does, and above
+it the flicker noise of the DAC and the comparator holds it near 35 pA, about eight times what
+the white noise alone leaves at 100 s. Apart from the leakage, Vref moves none of these figures
+by more than 3%.
+
+.. figure:: allan_deviation.png
+
+   Allan deviation of the 2 Hz readings at tt against tau, model fed with the extracted blocks'
+   .noise, at Vref 1.0 V and 0.7 V (``make plots``, 2026-12-24).
 
 Curves
 ------
@@ -291,5 +440,7 @@ Limitations
   are estimated loads in circuits/feedback_dac.spice.
 - The decimator passes the stock OpenROAD flow on its own. It is not yet placed beside the
   analog blocks.
+- The comparator's offset drift is not simulated, since the kit's mismatch terms carry no
+  temperature coefficient.
 - The conversion gain is untrimmed. It lies about 17% below its typical value at the slow corner
   and 26% above it at the fast corner, as the PTAT current does.

@@ -757,3 +757,19 @@ Offset search with 2 mV steps
    offsets came out the same, 13 of them in 5 trials in place of 6, and the run took 401
    CPU-seconds against 443. The most trials rise from 8 to 11, for a threshold near the ends of
    the ±16 mV range.
+
+Loop decks at reltol 3e-4
+   A 20 ms probe of the tt loop with reltol 3e-4 in place of 1e-4 took 0.71 of the time with the
+   same bits. Over the whole 134.8 ms run, with trtol=14 kept, it stalled ('timestep too small',
+   trouble with node clk) at tt at 49.4 ms, and at 2.56 ms with Vref at 0.7 V, and at fast_hot at
+   3.54 ms, and at 46.5 ms at 0.7 V (``signoff sim`` of loop, 2026-12-24). The loop decks keep
+   the configuration's reltol. Alongside, the same loop runs at reltol 1e-4 took about 600
+   CPU-seconds each and gave the figures of the last CI run (density 0.3125 and 0.25, electrode
+   error 2.5214 and 3.1664 mV at tt and fast_hot, 2.6628 and 3.1673 mV at 0.7 V).
+
+CI run with these changes
+   CI on a clean clone with an empty HOME took 1243 s on 2026-12-24, 148 core-minutes of CPU in
+   its child processes, every configuration SIGNOFF PASS and no open item (feedback_dac 1191 s:
+   1087 s for its 52 specification rows, 104 s for its three planted faults). The offset sigmas
+   at 1.0 V (1.65, 1.57 and 1.83 mV) and the loop and agreement figures are those of the runs
+   before the change, and the hold bench found no error at any corner.

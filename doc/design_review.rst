@@ -164,9 +164,11 @@ specification was eased. The last column names the bench or row that now covers 
      - Every drawn block is simulated in the models configuration from a reduced netlist (shorted
        dummies dropped, parallel fingers merged). The offset search is the first bench to make
        faster, then the loop decks, never with fewer rows. The offset search runs at trtol=12
-       and the loop decks at trtol=14, with the same figures.
-     - CI's printed time for each configuration (README, Running it): 1675 s on a clean clone
-       on 2026-12-24, with every row at every corner.
+       in 2 mV steps, the loop decks at trtol=14 and the hold bench over 10 ms at the default
+       trtol, with the same figures.
+     - CI's printed time for each configuration and the CPU time of its child processes (README,
+       Running it): 1243 s and 148 core-minutes on a clean clone on 2026-12-24, with the rows at
+       Vref 0.7 V, every row at every corner.
    * - R16
      - The model writes its own decks with the corner's header first, so a deck's
        ``.param vref=1.0`` comes after a row's ``at`` value, and ngspice takes the last. Every

@@ -29,6 +29,7 @@ SOURCES = (
     ("quantizer_hold", "extracted"),
     ("retimer_bench", "extracted"),
     ("level_down_bench", "extracted"),
+    ("leakage", "extracted"),
     ("decimator_bench", "RTL in Icarus"),
     ("decimator_flow", "routed, OpenSTA"),
 )
@@ -185,7 +186,7 @@ def number(value):
 
 
 def limit(row):
-    if row.stretch:
+    if row.stretch and row.minimum is None and row.maximum is None:
         return "stretch, no limit"
     if row.minimum is not None and row.maximum is not None:
         text = f"{row.minimum:g} to {row.maximum:g}"
@@ -195,7 +196,8 @@ def limit(row):
         text = f"<= {row.maximum:g}"
     else:
         raise RowsError(f"row {row.name} has neither a limit nor stretch = true")
-    return f"{text} {row.unit}".strip()
+    text = f"{text} {row.unit}".strip()
+    return f"stretch goal, {text}" if row.stretch else text
 
 
 def cell(row, corner, values):

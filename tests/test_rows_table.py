@@ -80,6 +80,12 @@ class KnownTable(TableRun):
         self.run_table()
         self.assertEqual(self.entry("model_idle_tone_plain")[2:6], ["stretch, no limit", "-95.23 dBFS", "-97.10 dBFS", "-93.46 dBFS"])
 
+    def test_stretch_row_with_a_goal(self):
+        goal = Row("row", "leakage.figure", "", "pA", -10, 10, ["fast_hot"], 0, "worst", True)
+        self.assertEqual(rows_table.limit(goal), "stretch goal, -10 to 10 pA")
+        upper = Row("row", "leakage.figure", "", "pA", None, 10, ["fast_hot"], 0, "worst", True)
+        self.assertEqual(rows_table.limit(upper), "stretch goal, <= 10 pA")
+
     def test_statistic_at_its_corner_only(self):
         self.run_table()
         self.assertEqual(self.entry("comparator_offset_sigma")[2:6], ["<= 5 mV", "1.815", "", ""])
@@ -205,7 +211,8 @@ class Sources(unittest.TestCase):
         cases = {"dac_pulse": "extracted", "dac_noise": "extracted", "model": "model", "agreement": "model",
                  "loop": "extracted", "loop_full": "extracted", "loop_powerup": "extracted",
                  "comparator_offset": "extracted", "comparator_noise": "extracted", "quantizer_hold": "extracted",
-                 "retimer_bench": "extracted", "level_down_bench": "extracted", "decimator_bench": "RTL in Icarus",
+                 "retimer_bench": "extracted", "level_down_bench": "extracted", "leakage": "extracted",
+                 "dac_tc": "extracted", "decimator_bench": "RTL in Icarus",
                  "decimator_flow": "routed, OpenSTA"}
         for bench, text in cases.items():
             row = Row("row", f"{bench}.figure", "", "", 0, None, ["tt"], 0, "worst", False)

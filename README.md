@@ -125,8 +125,7 @@ difference of -0.002 fF), out_p and out_n 6.111 fF and 6.029 fF (+0.083 fF).
 ## Results
 
 The figures below come from `signoff run` on every configuration in signoff/ in the CI run on a
-clean clone of 2026-12-24 (1675 s); the next run (1433 s) gave the same row figures and the same
-printed model figures. Each figure's source is marked: *extracted* where the drawn
+clean clone of 2026-12-24 that took 1243 s. Each figure's source is marked: *extracted* where the drawn
 blocks are simulated with their extracted capacitances, *model* where the Python model of the
 modulator gives the figure (fed with the pulse, noise, offset and decision noise simulated at the
 corner on the extracted blocks), and *logic* for the decimator's Icarus benches and its OpenROAD
@@ -146,7 +145,7 @@ buffer in the loop benches are the kit's standard cells from their SPICE netlist
 | Enable overshoot (dac_enable.overshoot_pct), extracted | <= 10% | 0.13 | 0.16 | 0.18 |
 | Current error after a supply ramp (dac_powerup.current_error_pct), extracted | <= 1% | 0.0 | 0.0 | 0.0 |
 | DAC output noise at 1 Hz, .noise estimate (dac_noise.density_pa), extracted | <= 150 pA/sqrt(Hz) | 77.8 | 68.8 | 90.9 |
-| DAC output noise, rms over 1/64 Hz to 1 Hz (dac_noise.rms_pa), extracted | | 171 | 151 | 201 |
+| DAC output noise, rms over 1 mHz to 1 Hz (dac_noise.rms_pa), extracted | | 235 | 206 | 277 |
 | Comparator offset sigma, 30 samples (comparator_offset.offset_mv), extracted | < 5 mV | 1.65 | 1.57 | 1.83 |
 | Comparator systematic offset, no mismatch, Magic's netlist (comparator_offset.offset_mv) | -1 to +1 mV | 0.375 | 0.375 | 0.375 |
 | Comparator input noise at 1 Hz, .noise estimate (comparator_noise.density_uv), extracted | <= 15 uV/sqrt(Hz) | 7.94 | 7.63 | 8.38 |
@@ -160,8 +159,8 @@ buffer in the loop benches are the kit's standard cells from their SPICE netlist
 | Down-shifter capture errors (level_down_bench.shifter_errors), extracted | 0 | 0 | 0 | 0 |
 | Down-shifter reset errors (level_down_bench.reset_errors), extracted | 0 | 0 | 0 | 0 |
 | Down-shifter reset delay (level_down_bench.reset_delay_ns), extracted | <= 1000 ns | 20.1 | 23.0 | 18.1 |
-| SNDR, half scale at OSR 512, DAC noise, worst of 8 seeds (model.sndr_db), model | >= 58 dB | 66.81 | 66.63 | 67.35 |
-| SNDR with the comparator's .noise and decision noise, worst of 8 seeds (model.sndr_total_db), model | >= 58 dB | 63.90 | 63.51 | 65.19 |
+| SNDR, half scale at OSR 512, DAC noise, worst of 8 seeds (model.sndr_db), model | >= 58 dB | 66.54 | 66.63 | 67.60 |
+| SNDR with the comparator's .noise and decision noise, worst of 8 seeds (model.sndr_total_db), model | >= 58 dB | 63.78 | 63.58 | 64.52 |
 | Comparator decision noise, rms (model.decision_noise_uv), extracted | printed | 320 | 304 | 318 |
 | Density, model against transistors, 128 cycles at 30% of full scale (agreement.density_error), model and extracted | <= 0.02 | 0.0078 | 0.0078 | 0.0078 |
 | Pulse charge, loop's charge balance against the model (agreement.charge_error_pct), model and extracted | <= 1% | 0.023 | 0.033 | 0.010 |
@@ -169,7 +168,20 @@ buffer in the loop benches are the kit's standard cells from their SPICE netlist
 | Widest dead zone at OSR 512 (model.deadzone_osr512_pct), model | <= 0.5% | 0.30 | 0.29 | 0.29 |
 | Offset band at the ends of the transfer (model.offset_band_low_pct, _high_pct), model | printed | 0 / 0 | 0 / 0 | 0 / 0 |
 | Largest idle tone, no dither (model.idle_tone_plain_dbfs), model | printed, no limit | -54.9 | -54.2 | -57.9 |
-| Largest idle tone with the DAC noise (model.idle_tone_dithered_dbfs), model | printed, no limit | -70.2 | -69.7 | -69.4 |
+| Largest idle tone with the DAC noise (model.idle_tone_dithered_dbfs), model | printed, no limit | -68.5 | -69.5 | -69.1 |
+| Pulse current at Vref 0.7 V (pulse_current_vref_low), extracted | 1.4 to 2.6 uA | 1.93 | 1.60 | 2.43 |
+| Comparator offset sigma at Vref 0.7 V, 30 samples, extracted | < 5 mV | 1.69 | | |
+| Comparator input noise at 1 Hz at Vref 0.7 V, .noise estimate, extracted | <= 15 uV/sqrt(Hz) | 7.96 | 7.67 | 8.40 |
+| Electrode error at Vref 0.7 V (loop_electrode_error_vref_low), extracted | <= 10 mV | 2.66 | 2.02 * | 3.17 * |
+| Bitstream density at 0.3 uA at Vref 0.7 V (loop_density_vref_low), extracted | 0.255 to 0.345 at tt | 0.3125 | 0.383 * | 0.250 * |
+| Vref read back from the comparator's reference pin in that loop run (loop.vref_v), extracted | 0.69 to 0.71 V | 0.700 | 0.700 * | 0.700 * |
+| SNDR at Vref 0.7 V, DAC noise (model_sndr_vref_low), model | >= 58 dB | 66.73 | 66.63 * | 67.60 * |
+| SNDR at Vref 0.7 V with the comparator's noise (model_sndr_total_vref_low), model | >= 58 dB | 63.84 | 63.54 * | 64.85 * |
+| Vref of the model's own pulse record (model.vref_v), model | 0.69 to 0.71 V | 0.700 | 0.700 * | 0.700 * |
+| Box TC of the pulse charge over 0, 27 and 70 C (dac_tc.tc_box_ppm), extracted | printed | +3,091 ppm/K | +3,102 ppm/K | +3,082 ppm/K |
+| Electrode leakage, DAC off, comparator clocked, gshunt = 0, at Vref 1.0 V / 0.7 V (leakage.leakage_pa), extracted | stretch goal -10 to 10 pA | | | -3.11 / -5.43 pA |
+| Noise of a reading, 1 mHz to 1 Hz, Vref 1.0 V / 0.7 V (model.noise_band_pa), model | printed | 98.3 / 98.1 pA | | |
+| Allan deviation of the 2 Hz readings at 100 s, Vref 1.0 V / 0.7 V (model.allan_100s_pa), model | printed | 34.8 / 34.6 pA | | |
 | Decimator bench failures (decimator_bench.failures), logic | 0 | 0 | | |
 | Decimator unknown outputs after reset (decimator_bench.reset_unknowns), logic | 0 | 0 | | |
 | Decimator route violations (decimator_flow.violations), logic | 0 | 0 | | |
@@ -179,10 +191,11 @@ buffer in the loop benches are the kit's standard cells from their SPICE netlist
 | Decimator clk_logic group setup / hold slack, slow / fast, logic | >= 0 ns | 488,277 / 0.401, 488,279 / 0.167 | | |
 | Decimator reset release group slack (10 ns bound), slow / fast, logic | >= 0 ns | 8.28 / 9.28 | | |
 
-The density row is held at tt only. At the other corners the density follows the corner's own
+Figures marked * come from `make vref-low` (doc/vref_low.rst), because CI runs the loop and model
+rows at Vref 0.7 V at tt alone. The density row is held at tt only. At the other corners the density follows the corner's own
 pulse charge, as it must, and is printed for reference. The SNDR rows are the worst of eight
-fixed noise seeds. Their mean and spread are 67.36 dB and 0.98 dB at tt for model.sndr_db and
-64.84 dB and 1.84 dB for model.sndr_total_db. The decision noise is an estimate from the gain and
+fixed noise seeds. Their mean and spread are 67.29 dB and 1.29 dB at tt for model.sndr_db and
+64.83 dB and 1.79 dB for model.sndr_total_db. The decision noise is an estimate from the gain and
 the integration capacitance of one decision (see the datasheet). The noise figures are .noise
 estimates of continuously biased circuits (see above on power cycling). The same rows at the
 crossings of the specification's ranges are in doc/crossings.rst. The decimator's figures are
@@ -203,12 +216,13 @@ the model and the datasheet tools in build/venv, every block's GDS and merged ne
 
     make test
 
-On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1675 s on 2026-12-24 (`signoff
-run` of feedback_dac 1584 s: 1456 s for its specification rows, 127 s for its planted faults,
-with the other configurations beside it), under the 30-minute target; the next run, on the same
-sources apart from documents, took 1433 s. The three runs before them, with every block drawn
-and the loop decks at the default truncation tolerance, took 1866 s, 2088 s and 2206 s. The whole-loop benches are most of the work; see the design notes, CI run
-time.
+On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1243 s on 2026-12-24 (`signoff
+run` of feedback_dac 1191 s: 1087 s for its specification rows, 104 s for its planted faults,
+with the other configurations beside it), under the 30-minute target. Its child processes took
+148 core-minutes of CPU time, which `.ci/run` prints at the end of its log. A machine with 2
+cores must finish CI within 120 minutes, so that sum must stay under 200 core-minutes. The
+whole-loop benches are most of the work; see the design notes, CI run time and CI within 200
+core-minutes.
 
 The blocks' GDS alone is `make layout` (build/gds/CELL.gds). Some runs are too long for
 CI and are make targets whose results are recorded in doc/:
@@ -242,3 +256,4 @@ ihp-sg13g2 platform. The long run needs ngspice's d_cosim with Icarus (ivlng).
 - doc/datasheet.rst: the user guide, with ports, operation, every row at every corner and the curves
 - doc/crossings.rst: the crossing runs, with their command, date and table
 - doc/long_run.rst: the run of the loop through the decimator, with its command, date and result
+- doc/vref_low.rst: the loop and model rows at Vref 0.7 V at slow_cold and fast_hot, with their command, date and verdicts
