@@ -22,7 +22,7 @@ loop: netlist
 	$(SIGNOFF) sim signoff/feedback_dac.toml loop --corner $(CORNER)
 
 # loop and model rows at Vref 0.7 V at slow_cold and fast_hot, which CI leaves out to stay within
-# 30 minutes; signoff's verdicts, failures too, go into doc/vref_low.rst
+# its CPU budget; signoff's verdicts, failures too, go into doc/vref_low.rst
 vref-low: venv netlist
 	python3 doc/recorded_runs.py vref_low
 

@@ -35,8 +35,10 @@ SETS = {
     "vref_low": Set(
         title="Vref at 0.7 V at the extreme corners",
         command="make vref-low",
-        intro=("The loop and model rows at 0.7 V hold at every corner. CI runs them at tt only, since "
-               "with slow_cold and fast_hot as well it would take more than 30 minutes. These runs cover "
+        intro=("The loop and model rows at 0.7 V hold at every corner. CI runs them at tt only. slow_cold "
+               "and fast_hot would add about 31 core-minutes of CPU (what the make target took) to the 148 "
+               "of the CI run of 2026-12-24, and CI must stay under 200 core-minutes, so that a 2-core "
+               "machine ends it within two hours, with room for later rows. These runs cover "
                "the two extreme corners with the extracted blocks, and every verdict below is signoff's "
                "own line for both corners, failures included. The density row is not recorded here, "
                "because at 0.3 uA it follows each corner's pulse charge and is judged at tt alone. The "
