@@ -772,4 +772,6 @@ CI run with these changes
    its child processes, every configuration SIGNOFF PASS and no open item (feedback_dac 1191 s:
    1087 s for its 52 specification rows, 104 s for its three planted faults). The offset sigmas
    at 1.0 V (1.65, 1.57 and 1.83 mV) and the loop and agreement figures are those of the runs
-   before the change, and the hold bench found no error at any corner.
+   before the change, and the hold bench found no error at any corner. The next clean-clone run,
+   on the same sources apart from documents, took 1345 s and 160 core-minutes, with every row
+   figure the same.

@@ -219,7 +219,8 @@ the model and the datasheet tools in build/venv, every block's GDS and merged ne
 On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1243 s on 2026-12-24 (`signoff
 run` of feedback_dac 1191 s: 1087 s for its specification rows, 104 s for its planted faults,
 with the other configurations beside it), under the 30-minute target. Its child processes took
-148 core-minutes of CPU time, which `.ci/run` prints at the end of its log. A machine with 2
+148 core-minutes of CPU time, which `.ci/run` prints at the end of its log. The next run, on the
+same sources apart from documents, took 1345 s and 160 core-minutes, with the same figures. A machine with 2
 cores must finish CI within 120 minutes, so that sum must stay under 200 core-minutes. The
 whole-loop benches are most of the work; see the design notes, CI run time and CI within 200
 core-minutes.
