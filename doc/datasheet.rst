@@ -364,8 +364,8 @@ whole IP held idle, in the sign of the measured current, so it adds to a reading
 The configuration's 1 pS shunt from every node to ground alone would read V times 1 pS, so the
 leakage bench runs without it. Below 10 s the Allan deviation falls as white noise does, and above
 it the flicker noise of the DAC and the comparator holds it near 35 pA, about eight times what
-the white noise alone leaves at 100 s. Apart from the leakage, Vref moves none of these figures
-by more than 3%.
+the white noise alone leaves at 100 s. Apart from the leakage and that white part, which is 10%
+higher at 0.7 V, Vref moves none of these figures by more than 3%.
 
 .. figure:: allan_deviation.png
 
