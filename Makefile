@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop unit venv layout netlist test signoff clean vref-low
+.PHONY: loop unit venv layout netlist test signoff clean vref-low flat-loop flat-open
 
 # numpy for the model and its tests, from the package registry
 venv: $(PYTHON)
@@ -25,6 +25,16 @@ loop: netlist
 # its CPU budget; signoff's verdicts, failures too, go into doc/vref_low.rst
 vref-low: venv netlist
 	python3 doc/recorded_runs.py vref_low
+
+# the flat mode's loop rows at slow_cold and fast_hot, which CI leaves out to stay within its CPU
+# budget; signoff's verdicts, failures too, go into doc/flat_loop.rst
+flat-loop: venv netlist
+	python3 doc/recorded_runs.py flat_loop
+
+# the whole loop's supply current with the flat pin open, which CI leaves out to stay within its
+# CPU budget; signoff's verdict goes into doc/flat_open.rst
+flat-open: venv netlist
+	python3 doc/recorded_runs.py flat_open
 
 unit: venv
 	$(PYTHON) tests/run_tests.py

@@ -1,6 +1,7 @@
 dac output current noise, enabled core
 
 .param vref=1.0
+.include benches/flat_pin.inc
 
 * supply and enable, held on through the driver's resistance
 Vsupply vdd 0 {vdd}
@@ -17,7 +18,7 @@ Vout out 0 dc {vref} ac 1
 * noiseless current sense, 1 V per A of output current
 Hsense sense 0 Vout 1
 
-Xdac vdd 0 en en_n out dac_core
+Xdac vdd 0 en en_n out flat dac_core
 
 * Select the sparse solver, because KLU breaks .noise.
 .option sparse
@@ -36,6 +37,10 @@ if current_ua < 1
 end
 let vref_v = v(out)
 print current_ua vref_v
+
+* mode read-back: +59 mV in flat mode, -59 mV in PTAT mode
+let mode_mv = 1e3*(v(xdac.r_ptat) - v(xdac.r_flat))
+print mode_mv
 reset
 
 * sweep 1/1024 Hz to 1 Hz

@@ -1,6 +1,11 @@
 dac current after power-up
 
 .param vref=1.0
+.include benches/flat_pin.inc
+
+* the ramped instance's pin follows its supply, through the same 10 kOhm
+Eflat_ramp flat_ramp_source 0 vdd_ramp 0 {flat}
+Rflat_ramp flat_ramp_source flat_ramp 10k
 
 * supply ramp with enable held high
 Vramp vdd_ramp 0 pwl(0 0 10u 0 110u {vdd})
@@ -18,11 +23,11 @@ Renable_n enable_n_source en_n 1k
 Vout_ramp out_ramp 0 {vref}
 Vout out 0 {vref}
 
-Xdac_ramp vdd_ramp 0 en_ramp en_n_ramp out_ramp dac_core
-Xdac vdd 0 en en_n out dac_core
+Xdac_ramp vdd_ramp 0 en_ramp en_n_ramp out_ramp flat_ramp dac_core
+Xdac vdd 0 en en_n out flat dac_core
 
 .control
-save i(vout_ramp) i(vout) v(out)
+save i(vout_ramp) i(vout) v(out) v(xdac_ramp.r_ptat) v(xdac_ramp.r_flat)
 tran 50n 600u 0 200n
 
 * 300 us to 488 us after each event
@@ -33,6 +38,12 @@ meas tran current_enable avg i(vout) from=310u to=498u
 let current_error_pct = 100*abs(current_ramp - current_enable)/current_enable
 print current_error_pct
 meas tran vref_v avg v(out) from=310u to=498u
+
+* mode read-back of the ramped instance: +59 mV in flat mode, -59 mV in PTAT mode
+let xdac_ramp_mode = v(xdac_ramp.r_ptat) - v(xdac_ramp.r_flat)
+meas tran mode_v avg xdac_ramp_mode from=410u to=598u
+let mode_mv = 1e3*mode_v
+print mode_mv
 .endc
 
 .end

@@ -1,6 +1,7 @@
 dac pulse current
 
 .param vref=1.0
+.include benches/flat_pin.inc
 
 * supply and enable
 Vsupply vdd 0 {vdd}
@@ -12,10 +13,10 @@ Renable_n enable_n_source en_n 1k
 * electrode
 Vout out 0 {vref}
 
-Xdac vdd 0 en en_n out dac_core
+Xdac vdd 0 en en_n out flat dac_core
 
 .control
-save i(vout) v(en) v(out)
+save i(vout) v(en) v(out) v(xdac.r_ptat) v(xdac.r_flat)
 * Run 22 us past the enable's fall, so the record holds the whole turn-off tail.
 tran 50n 520u 0 200n
 
@@ -34,13 +35,20 @@ print late_charge_ppm
 * electrode voltage during the pulse
 meas tran vref_v avg v(out) from=110u to=498u
 
+* mode read-back during the pulse: +59 mV in flat mode, -59 mV in PTAT mode
+let xdac_mode = v(xdac.r_ptat) - v(xdac.r_flat)
+meas tran mode_v avg xdac_mode from=110u to=498u
+let mode_mv = 1e3*mode_v
+print mode_mv
+
 * waveform for the model
 set wr_singlescale
 set wr_vecnames
 let enable = v(en)
 let current = i(vout)
 let electrode = v(out)
-wrdata dac_pulse.txt enable current electrode
+let mode = v(xdac.r_ptat) - v(xdac.r_flat)
+wrdata dac_pulse.txt enable current electrode mode
 .endc
 
 .end

@@ -1,6 +1,7 @@
 dac pulse charge under supply ripple at four phases
 
 .param vref=1.0
+.include benches/flat_pin.inc
 
 * One DAC core, run five times: on a clean supply, then under a 100 mV peak-to-peak 1 MHz square
 * ripple at 0, 90, 180 and 270 degrees against the enable edge. One core a run keeps the matrix
@@ -16,17 +17,23 @@ Renable enable_source en 1k
 Renable_n enable_n_source en_n 1k
 
 Vout out 0 {vref}
-Xdac vdd 0 en en_n out dac_core
+Xdac vdd 0 en en_n out flat dac_core
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(enable_source) i(vout) v(out)
+save v(enable_source) i(vout) v(out) v(xdac.r_ptat) v(xdac.r_flat)
 tran 10n 520u 0 100n
 let enable = v(enable_source)
 let current = i(vout)
 wrdata ripple_clean.txt enable current
 meas tran vref_v avg v(out) from=110u to=498u
+
+* mode read-back during the pulse: +59 mV in flat mode, -59 mV in PTAT mode
+let xdac_mode = v(xdac.r_ptat) - v(xdac.r_flat)
+meas tran mode_v avg xdac_mode from=110u to=498u
+let mode_mv = 1e3*mode_v
+print mode_mv
 destroy
 
 alter @vripple[pulse] = [ -50m 50m 0 10n 10n 490n 1u ]

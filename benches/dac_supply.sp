@@ -2,6 +2,15 @@ dac pulse charge across supply
 
 .param vref=1.0
 
+* gain mode pin, each instance's driven to its own supply when flat = 1, through 10 kOhm
+.param flat=0
+Vflat_low flat_low_source 0 {flat*3.0}
+Vflat_mid flat_mid_source 0 {flat*3.3}
+Vflat_high flat_high_source 0 {flat*3.6}
+Rflat_low flat_low_source flat_low 10k
+Rflat_mid flat_mid_source flat_mid 10k
+Rflat_high flat_high_source flat_high 10k
+
 * three supplies, each instance enabled at its own logic level
 Vsupply_low vdd_low 0 3.0
 Vsupply_mid vdd_mid 0 3.3
@@ -24,12 +33,12 @@ Vout_low out_low 0 {vref}
 Vout_mid out_mid 0 {vref}
 Vout_high out_high 0 {vref}
 
-Xdac_low vdd_low 0 en_low en_n_low out_low dac_core
-Xdac_mid vdd_mid 0 en_mid en_n_mid out_mid dac_core
-Xdac_high vdd_high 0 en_high en_n_high out_high dac_core
+Xdac_low vdd_low 0 en_low en_n_low out_low flat_low dac_core
+Xdac_mid vdd_mid 0 en_mid en_n_mid out_mid flat_mid dac_core
+Xdac_high vdd_high 0 en_high en_n_high out_high flat_high dac_core
 
 .control
-save i(vout_low) i(vout_mid) i(vout_high) v(out_mid)
+save i(vout_low) i(vout_mid) i(vout_high) v(out_mid) v(xdac_low.r_ptat) v(xdac_low.r_flat) v(xdac_high.r_ptat) v(xdac_high.r_flat)
 tran 50n 520u 0 200n
 
 * pulse charge with its turn-off tail
@@ -44,6 +53,15 @@ let charge_min = min(charge_low, min(charge_mid, charge_high))
 let charge_shift_pct = 100*(charge_max - charge_min)/((charge_low + charge_mid + charge_high)/3)
 print charge_shift_pct
 meas tran vref_v avg v(out_mid) from=110u to=498u
+
+* mode read-back of the lowest and highest supply's instances: +59 mV flat mode, -59 mV PTAT mode
+let xdac_low_mode = v(xdac_low.r_ptat) - v(xdac_low.r_flat)
+meas tran mode_low avg xdac_low_mode from=110u to=498u
+let xdac_high_mode = v(xdac_high.r_ptat) - v(xdac_high.r_flat)
+meas tran mode_high avg xdac_high_mode from=110u to=498u
+let mode_low_mv = 1e3*mode_low
+let mode_high_mv = 1e3*mode_high
+print mode_low_mv mode_high_mv
 .endc
 
 .end

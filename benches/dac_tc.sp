@@ -1,6 +1,7 @@
 dac pulse charge over temperature
 
 .param vref=1.0
+.include benches/flat_pin.inc
 
 * supply and enable
 Vsupply vdd 0 {vdd}
@@ -12,10 +13,10 @@ Renable_n enable_n_source en_n 1k
 * electrode
 Vout out 0 {vref}
 
-Xdac vdd 0 en en_n out dac_core
+Xdac vdd 0 en en_n out flat dac_core
 
 .control
-save i(vout) v(out)
+save i(vout) v(out) v(xdac.r_ptat) v(xdac.r_flat)
 
 * run one pulse at 0 C, 27 C and 70 C, in plots tran1, tran2 and tran3
 * The option replaces the corner's .temp for the analyses that follow; each log line
@@ -26,10 +27,13 @@ foreach celsius 0 27 70
   let charge = -1
   let current = -1
   let electrode = -1
+  let mode = 0
   meas tran charge integ i(vout) from=10u to=520u
   meas tran current avg i(vout) from=110u to=498u
   meas tran electrode avg v(out) from=110u to=498u
-  if (charge le 0) or (current le 0) or (electrode le 0)
+  let xdac_mode = v(xdac.r_ptat) - v(xdac.r_flat)
+  meas tran mode avg xdac_mode from=110u to=498u
+  if (charge le 0) or (current le 0) or (electrode le 0) or (mode eq 0)
     echo error: the pulse at $celsius C was not measured
     quit 1
   end
@@ -41,6 +45,10 @@ let charge_27c = tran2.charge
 let charge_70c = tran3.charge
 let vref_v = tran2.electrode
 print vref_v
+
+* mode read-back at 27 C: +59 mV in flat mode, -59 mV in PTAT mode
+let mode_mv = 1e3 * tran2.mode
+print mode_mv
 
 * scale charges and currents
 let pulse_charge_0c_pc = 1e12 * charge_0c

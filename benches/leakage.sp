@@ -2,6 +2,7 @@ electrode leakage, dac held off
 
 .param vref=1.0
 .include circuits/feedback_dac.spice
+.include benches/flat_pin.inc
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -34,7 +35,7 @@ Fcharge charge 0 Velectrode 1
 Ccharge charge 0 1n
 .ic v(charge)=0
 
-Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic reset_logic_n feedback_dac
+Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic reset_logic_n flat feedback_dac
 
 * First-order gear, as in the loop benches: second-order gear stalled at the first falling clk edge.
 * The kit's PSP model takes no gmin (it has its own 1e-15 S from drain to source), and gmin from

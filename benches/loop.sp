@@ -2,6 +2,7 @@ Whole loop, 128 cycles from lock at 0.3 uA
 .param iin=0.3u
 .param vref=1.0
 .include benches/loop_surroundings.inc
+.csparam vsup={vdd}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -29,11 +30,28 @@ Rcapture_reset vdd_logic capture_reset 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.q) v(captured) v(electrode) v(solution) v(vref)
+save v(clk) v(xdut.q) v(captured) v(electrode) v(solution) v(vref) v(xdut.en) v(xdut.xdac.r_ptat) v(xdut.xdac.r_flat)
 * The .ic starts the loop at lock, so 8 cycles settle it ahead of the 128 that are counted.
 tran 1u 134.8m 0 5u
 let q = v(xdut.q)
 wrdata loop.txt clk q captured electrode solution
 meas tran vref_v avg v(vref) from=7.8125m to=132.8125m
+
+* mode read-back: the mean of v(r_ptat) - v(r_flat) over the counted cycles, over the fraction of
+* the time that en is high, is its mean while a pulse runs, about +57 mV in flat mode and -57 mV in
+* PTAT mode at tt (both ends sit near vss between pulses). Peaks would not do: each turn-on and
+* turn-off swings the difference by tens of mV either way.
+let xdut_xdac_mode = v(xdut.xdac.r_ptat) - v(xdut.xdac.r_flat)
+let enabled = v(xdut.en)/vsup
+let mode_sum = 0
+let enabled_sum = 0
+meas tran mode_sum integ xdut_xdac_mode from=7.8125m to=132.8125m
+meas tran enabled_sum integ enabled from=7.8125m to=132.8125m
+if enabled_sum le 0
+  echo error: en never rose over the counted cycles
+  quit 1
+end
+let mode_mv = 1e3*mode_sum/enabled_sum
+print mode_mv
 .endc
 .end

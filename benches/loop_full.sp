@@ -31,7 +31,7 @@ Venable enable_source 0 pulse(0 {vdd} 100u 20n 20n 488.28u 2)
 Venable_n enable_n_source 0 pulse({vdd} 0 100u 20n 20n 488.28u 2)
 Renable enable_source enable 1k
 Renable_n enable_n_source enable_n 1k
-Xprobe vdd_probe 0 enable enable_n probe_out dac_core
+Xprobe vdd_probe 0 enable enable_n probe_out flat dac_core
 Vprobe_out probe_out 0 {vref}
 
 .ic v(electrode)={vref}
@@ -46,7 +46,7 @@ let iin_set = 0.9*full_scale
 print full_scale iin_set
 alter iin dc = iin_set
 
-save i(vdd) v(clk) v(vref)
+save i(vdd) v(clk) v(vref) v(xdut.en) v(xdut.xdac.r_ptat) v(xdut.xdac.r_flat)
 * 8 cycles to settle from the .ic at lock, then 32 averaged
 tran 1u 40.1m 0 5u
 let idd_avg = 1
@@ -54,5 +54,22 @@ meas tran idd_avg avg i(vdd) from=7.8125m to=39.0625m
 let idd_ua = -idd_avg*1e6
 print idd_ua
 meas tran vref_v avg v(vref) from=7.8125m to=39.0625m
+
+* mode read-back: the mean of v(r_ptat) - v(r_flat) over the counted cycles, over the fraction of
+* the time that en is high, is its mean while a pulse runs, about +57 mV in flat mode and -57 mV in
+* PTAT mode at tt (both ends sit near vss between pulses). Peaks would not do: each turn-on and
+* turn-off swings the difference by tens of mV either way.
+let xdut_xdac_mode = v(xdut.xdac.r_ptat) - v(xdut.xdac.r_flat)
+let enabled = v(xdut.en)/vsup
+let mode_sum = 0
+let enabled_sum = 0
+meas tran mode_sum integ xdut_xdac_mode from=7.8125m to=39.0625m
+meas tran enabled_sum integ enabled from=7.8125m to=39.0625m
+if enabled_sum le 0
+  echo error: en never rose over the counted cycles
+  quit 1
+end
+let mode_mv = 1e3*mode_sum/enabled_sum
+print mode_mv
 .endc
 .end

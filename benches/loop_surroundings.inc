@@ -1,5 +1,6 @@
 * Whole-loop surroundings
 .include circuits/feedback_dac.spice
+.include benches/flat_pin.inc
 
 * clock wire to the three blocks
 Rclk clk_source clk 1k
@@ -17,7 +18,7 @@ Rct electrode solution 500k
 Cdl electrode solution 0.32u
 Iin electrode solution {iin}
 
-Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic reset_logic_n feedback_dac
+Xdut vdd 0 vdd_logic clk reset_n vref electrode bit_logic clk_logic reset_logic_n flat feedback_dac
 
 * first flip-flop and reset buffer of the decimator's domain
 Xreset_tree reset_tree reset_logic_n vdd_logic 0 sg13g2_buf_1

@@ -1,6 +1,7 @@
 Comparator and retimer, decision held through the clk-high reset
 
 .param vref=1.0
+.include benches/flat_pin.inc
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -31,7 +32,7 @@ Cdl solution electrode 0.32u
 * blocks in their loop order, the DAC into a held electrode
 Xcomparator vdd 0 clk electrode vref d d_n comparator
 Xretimer vdd 0 clk reset_n d q en en_n retimer
-Xdac vdd 0 en en_n dac_out dac_core
+Xdac vdd 0 en en_n dac_out flat dac_core
 Vdac_out dac_out 0 {vref}
 Xshifter vdd_logic 0 q clk reset_n bit_logic clk_logic reset_logic_n level_down
 Xreset_tree reset_tree reset_logic_n vdd_logic 0 sg13g2_buf_1

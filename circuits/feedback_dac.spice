@@ -1,9 +1,9 @@
 * Feedback DAC and quantizer, top level
 
-.subckt feedback_dac vdd vss vdd_logic clk reset_n vref electrode bit_logic clk_logic reset_logic_n
+.subckt feedback_dac vdd vss vdd_logic clk reset_n vref electrode bit_logic clk_logic reset_logic_n flat
 Xcomparator vdd vss clk electrode vref d d_n comparator
 Xretimer vdd vss clk reset_n d q en en_n retimer
-Xdac vdd vss en en_n electrode dac_core
+Xdac vdd vss en en_n electrode flat dac_core
 Xshifter vdd_logic vss q clk reset_n bit_logic clk_logic reset_logic_n level_down
 
 * estimated wire loads between blocks

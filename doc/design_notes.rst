@@ -775,3 +775,48 @@ CI run with these changes
    before the change, and the hold bench found no error at any corner. The next clean-clone run,
    on the same sources apart from documents, took 1345 s and 160 core-minutes, with every row
    figure the same.
+
+Temperature-flat gain mode
+--------------------------
+
+A slow mode edge added 4% to a pulse
+   The first flat-mode circuit drove the flat mode's switch XM22 from the pin and the PTAT
+   mode's switch XM21 from one inverter. On a 100 us edge of flat inside a pulse, XM22 turns on
+   once the pin passes its threshold, about a volt before the inverter turns XM21 off, and for
+   that part of the edge both strings conduct and R falls towards half. At fast_hot, where the
+   modes' charges are 1,180.2 pC (PTAT) and 1,084.9 pC (flat), the pulse with a rising edge
+   carried 1,209.8 pC and the one with a falling edge 1,230.9 pC, outside both (positions 1.31
+   and 1.53 on a scale from 0 at the lower charge to 1 at the upper), though under 1.1 times the
+   PTAT charge (1.043) (``signoff sim`` of dac_toggle, extracted core, 2026-12-24). Fix: both
+   switches take their gates from two inverters in a row, flat_n for XM21 and flat_b for XM22,
+   so that flat_b swings where flat_n crosses the second inverter's threshold and the overlap
+   lasts only while flat_n finishes its own swing. On the schematic the positions became 0.476
+   and 0.704 with a ratio of 0.976; on the extracted core, after the change of the next note,
+   0.492 and 0.754 with 0.980.
+
+An open flat pin read flat mode at tt
+   The half-latch pull-down XM25 holds an open pin low only if the pin's inverter leaves flat_n
+   high at the voltage that a leak sets. With the inverter at 1 um NMOS and 2 um PMOS, its
+   threshold was 0.43 to 0.47 vdd over the process corners (ngspice DC sweep of the inverter
+   alone), below the vdd/2 of the open-pin bench. The circuit then has a second stable state,
+   the pin at vdd/2 with flat_n low and the pull-down off, and at tt the operating point took it:
+   with flat on 100 MOhm from vdd/2 the core ran in flat mode (read-back +57.3 mV, 1.9139 uA),
+   while slow_cold and fast_hot read PTAT mode (``signoff sim`` of dac_pulse at flat_open=1,
+   extracted core, 2026-12-24). Fix: XM23 becomes 0.5 um by 1 um and XM24 4 um, which puts the
+   threshold at 0.60 to 0.66 vdd (0.602 at ss, 3.0 V, 0 C; 0.663 at ff, 3.6 V, 70 C), so a pin
+   at vdd/2 leaves flat_n high and only the low state is stable. The same bench then read PTAT
+   mode at every corner (-57.4, -52.1 and -65.7 mV; 1.9246, 1.5985 and 2.4278 uA). A driven pin
+   must now rise above 0.66 vdd to select flat mode; a pin driven to vdd through 10 kOhm does.
+
+A differential measure on saved nodes
+   ``meas tran ... avg v(xdac.r_ptat,xdac.r_flat)`` stopped the temperature bench with 'no such
+   vector', because ``save`` keeps the two node voltages and not their difference. Each deck now
+   forms the difference with ``let`` and measures that vector.
+
+Drops to the mode tracks
+   The mode nets reach their Metal4 tracks (flat, flat_n and flat_b, above the eleven core
+   tracks) by Metal3 drops from below, which cross the span where drops from the PMOS block come
+   down to the core tracks. The first drop of flat_n from the inverter's drain ran into the pbias
+   drop (layout/dac_core.py stops on such a crossing); it now runs on Metal2 to the pull-down's
+   gate and drops there. The planted fault lost_cascode_bias adds a vdd track, which moved from
+   50 to 53, above the mode tracks.

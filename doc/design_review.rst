@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and again after the first blocks met their
-rows on the schematic (R10 to R14), and once more before the comparator, retimer and down-shifter
-were drawn (R15 to R19). Each finding below was worked out by hand arithmetic or a
-behavioural model, and the plan was changed before the work it concerns. No limit of the
+rows on the schematic (R10 to R14), once more before the comparator, retimer and down-shifter
+were drawn (R15 to R19), and before the temperature-flat gain mode was built (R20 to R24). Each
+finding below was worked out by hand arithmetic or a behavioural model, and the plan was changed
+before the work it concerns. No limit of the
 specification was eased. The last column names the bench or row that now covers the case.
 
 .. list-table::
@@ -211,6 +212,72 @@ specification was eased. The last column names the bench or row that now covers 
        times V times 1 pS at 1.0 V and 0.7 V. At fast_hot it is 1.26 and 1.36 times, because the
        shunt also moves a floating node of the off DAC (design notes, Shunts in the leakage
        figure). Row ``electrode_leakage`` (stretch, fast_hot, both Vref values).
+   * - R20
+     - With ``flat`` open or near mid-rail both switches conduct: R about 30 kOhm and a 4 uA
+       pulse against the 2.6 uA maximum, and the inverter draws tens of uA. ngspice's gshunt pulls
+       an open node to 0 V, so every bench would read PTAT mode and pass.
+     - high
+     - A weak half-latch pull-down on flat (XM25, 0.5 um by 10 um, gate on flat_n), so an open
+       pin reads low and a driven-high pin draws nothing. The pin's inverter has its threshold at
+       0.60 to 0.66 vdd over the corners, so that a pin held at vdd/2 through a high resistance
+       leaves flat_n high and the pull-down on: with the threshold at 0.45 vdd, the latch also
+       held the pin high, and at tt the pin on 100 MOhm from vdd/2 read flat mode (+57.3 mV)
+       (design notes, An open flat pin read flat mode at tt).
+     - Rows ``open_flat_pulse_current`` and ``open_flat_readback`` (``dac_pulse`` with flat on
+       100 MOhm from vdd/2, every corner) and ``open_flat_supply_current`` (``loop_full`` at tt
+       under the same condition, within 5% of the 1.80 uA with flat driven low), which runs as
+       ``make flat-open``, recorded in doc/flat_open.rst, to keep CI within its CPU budget.
+   * - R21
+     - The mode's CI cost: three flat-mode loop runs and a mode-change loop are four more runs of
+       10 to 20 minutes, about 60 to 70 core-minutes with the DAC rows, about 8 more minutes on
+       8 cores.
+     - medium
+     - One flat-mode loop and one model run at tt in CI; the loop and the model at slow_cold and
+       fast_hot as ``make flat-loop``, recorded in doc/flat_loop.rst; the mode change as a short
+       DAC bench, ``dac_toggle``.
+     - CI's printed time for each configuration and the CPU time of its child processes (README,
+       Running it).
+   * - R22
+     - The modes differ by 0.6% at tt: a deck that never routes ``flat``, or a command bench that
+       writes its default after the corner's value, passes every flat-mode row but the TC while
+       testing PTAT mode.
+     - medium
+     - Every deck drives ``flat`` from ``.param flat=0`` through 10 kOhm (benches/flat_pin.inc),
+       and each flat-mode deck prints v(r_ptat) - v(r_flat), about +57 mV in flat mode and
+       -57 mV in PTAT mode at tt. The model prints the mode of its own pulse record.
+     - A read-back row beside each flat-mode row's bench: ``flat_mode_readback``,
+       ``flat_supply_readback_low`` and ``_high``, ``flat_ripple_readback``,
+       ``flat_enable_readback``, ``flat_powerup_readback``, ``flat_dac_noise_readback``,
+       ``flat_tc_readback``, ``flat_loop_readback`` and ``flat_model_readback``, each at least
+       30 mV, and ``ptat_mode_readback`` at most -30 mV at the default. A deck whose flat source
+       is removed leaves the pin to the pull-down, which reads PTAT mode and fails its row;
+       tests/test_model_circuit.py shows that a row's flat = 1 is the model's deck's last
+       ``.param flat``.
+   * - R23
+     - The TC budget as first written (Ut ln 8, rsil, switch) gives +205 ppm/K, outside ±150;
+       the trial passes through the core's own second-order terms, which the plan did not name,
+       and only tt was shown.
+     - medium
+     - Budget written line by line, TC measured at all three corners on the schematic before the
+       layout was drawn: box TC 36.0, 6.6 and 68.7 ppm/K at tt, slow_cold and fast_hot, all
+       falling with temperature (``signoff sim`` of dac_tc on the schematic core, flat = 1,
+       2026-12-24), so the rppd centring segment was not needed. The flatness is a simulated
+       nominal, since the kit gives rsil one TC at every corner.
+     - Row ``flat_gain_temperature_coefficient`` (``dac_tc``, every corner, extracted core: 36.1,
+       7.2 and 69.2 ppm/K in the working runs) and the planted fault ``swapped_mode_select``.
+   * - R24
+     - The switches are static, so a toggle changes R inside a pulse, not at the next one, and a
+       slow edge holds both on; a toggle between pulses at tt, where the modes differ by 0.6%,
+       could not fail.
+     - low
+     - Datasheet wording corrected; a short bench at fast_hot (8% apart) changes the mode inside
+       a pulse with a 100 us edge, rising on one core and falling on another. With the flat
+       mode's switch driven straight from the pin, both switches overlapped for about a volt of
+       the edge and the changed pulses lay outside the two modes' charges; the switches now take
+       their gates from two inverters in a row (design notes, A slow mode edge added 4% to a
+       pulse).
+     - Rows ``mode_change_rise_position``, ``mode_change_fall_position`` (between 0 and 1) and
+       ``mode_change_ratio`` (under 1.1) at fast_hot.
    * - D1
      - After reset the decimator's combs hold zero, so the first word of a constant density
        of 0.5 reads 65,536 where the settled word is 131,072. If valid pulses for that word, a

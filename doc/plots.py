@@ -43,6 +43,10 @@ ALLAN_TAUS_S = (0.5, 1, 2, 5, 10, 20, 50, 100, 200)
 ALLAN_RECORD_S = 1000
 ALLAN_RUNS = (("Vref 1.0 V", "tt"), ("Vref 0.7 V", "tt_vref_0.7"))
 
+# pulse current against temperature: the temperature bench's three points in each mode
+TC_TEMPS_C = (0, 27, 70)
+MODES = (("PTAT mode", "flat=0", "-"), ("flat mode", "flat=1", "--"))
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 
@@ -183,12 +187,14 @@ def transfer_error_pct(fractions, ones, count):
 
 # Runs
 
-def simulate(bench, out, corners, samples=None, cores=2):
+def simulate(bench, out, corners, samples=None, cores=2, at=None):
     """Run a bench with signoff into build/plots/out and return its runs' folder."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(cores),
                "--out", f"{OUT}/{out}"]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if at is not None:
+        command += ["--at", at]
     print(f"plots: {' '.join(command)}", flush=True)
     started = time.time()
     try:
@@ -305,6 +311,46 @@ def draw_noise(plt, tables, spec):
     axes.legend(loc="upper right")
     figure.tight_layout()
     save(plt, figure, "dac_noise.png")
+
+
+def gain_drift(figures):
+    """Temperatures in C, pulse currents in uA and their change from 27 C in %, of a dac_tc log."""
+    try:
+        currents = np.array([figures[f"pulse_current_{celsius}c_ua"] for celsius in TC_TEMPS_C], dtype=float)
+    except KeyError as error:
+        raise PlotError(f"the temperature run prints no {error.args[0]}") from None
+    if not np.all(currents > 0):
+        raise PlotError("a pulse current of the temperature run is not positive")
+    nominal = currents[TC_TEMPS_C.index(27)]
+    return np.array(TC_TEMPS_C, dtype=float), currents, 100 * (currents / nominal - 1)
+
+
+def draw_gain_drift(plt, runs):
+    """Pulse current against temperature in both modes at three corners, from build/plots/tc_*."""
+    figure, (level, change) = plt.subplots(1, 2, figsize=SIZE_IN)
+    for mode, condition, style in MODES:
+        for corner in CORNERS:
+            folder = f"{corner}_{condition.replace('=', '_')}.0"
+            temps, currents, change_pct = gain_drift(read_figures(os.path.join(runs[condition], "dac_tc", folder,
+                                                                                "run.log")))
+            slope = 1e4 * (change_pct[-1] - change_pct[0]) / (temps[-1] - temps[0])
+            print(f"gain_drift: {mode} {corner} {', '.join(f'{value:.4f}' for value in currents)} uA, "
+                  f"{slope:+.0f} ppm/K from 0 to 70 C")
+            level.plot(temps, currents, style, marker="o", markersize=4, color=COLORS[corner],
+                       label=f"{corner}, {mode}")
+            change.plot(temps, change_pct, style, marker="o", markersize=4, color=COLORS[corner],
+                        label=f"{slope:+.0f} ppm/K")
+    for axes in (level, change):
+        axes.set_xlabel("temperature (C)")
+        axes.set_xticks(TC_TEMPS_C)
+    level.set_ylabel("pulse current (uA)")
+    level.set_title("Pulse current")
+    change.set_ylabel("change from 27 C (%)")
+    change.set_title("Gain drift")
+    level.legend(loc="upper left", fontsize=7)
+    change.legend(loc="upper left", fontsize=7, title="0 to 70 C")
+    figure.tight_layout()
+    save(plt, figure, "gain_drift.png")
 
 
 def model_inputs(tables, folder):
@@ -448,7 +494,19 @@ def main():
     except ImportError as error:
         print(f"plots: matplotlib is missing ({error}), run make plots", file=sys.stderr)
         return 1
+    only = sys.argv[1:] == ["gain_drift"]
+    if sys.argv[1:] and not only:
+        print("plots: the one plot that can be drawn alone is gain_drift", file=sys.stderr)
+        return 1
     try:
+        # pulse current against temperature in both modes
+        runs = {condition: simulate("dac_tc", f"tc_{condition.replace('=', '_')}", CORNERS, samples=0, at=condition)
+                for _, condition, _ in MODES}
+        draw_gain_drift(plt, runs)
+        if only:
+            print(f"plots: done in {time.time() - started:.0f} s")
+            return 0
+
         # run the benches, shortest first
         tables = read_config(CONFIG)
         sim = simulate("dac_pulse", "sim", CORNERS, samples=0)

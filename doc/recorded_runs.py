@@ -28,6 +28,7 @@ class Set:
     intro: str
     sims: list
     rows: list
+    config: str = CONFIG
 
 
 # Each sim is (bench, corners, conditions); rows are the rows whose verdicts are recorded.
@@ -48,14 +49,46 @@ SETS = {
         rows=["loop_electrode_error_vref_low", "loop_vref_low_readback", "model_sndr_vref_low",
               "model_sndr_total_vref_low", "model_vref_low_readback"],
     ),
+    "flat_loop": Set(
+        title="The flat mode's loop at the extreme corners",
+        command="make flat-loop",
+        intro=("The whole loop and the model in flat mode (flat = 1, the rsil string) run in CI at tt only. "
+               "slow_cold and fast_hot would add about 25 core-minutes of CPU to CI, which must stay under 200 "
+               "core-minutes so that a 2-core machine ends it within two hours. These runs cover the two "
+               "extreme corners with the extracted blocks, and every verdict below is signoff's own line "
+               "for both corners, failures included. Each run holds Vref at 1.0 V, since --corner would "
+               "otherwise carry the 0.7 V rows of tt to these corners too. The density row is not recorded "
+               "here, because at 0.3 uA it follows each corner's pulse charge and is judged at tt alone; the "
+               "loop run exits with 1 where --corner carries it to a corner whose density lies outside its "
+               "window."),
+        sims=[("loop", "slow_cold,fast_hot", "flat=1 vref=1.0"),
+              ("model", "slow_cold,fast_hot", "flat=1 vref=1.0")],
+        rows=["flat_loop_electrode_error", "flat_loop_readback", "flat_model_sndr", "flat_model_sndr_total",
+              "flat_model_readback"],
+    ),
+    "flat_open": Set(
+        title="The whole loop with the flat pin open",
+        command="make flat-open",
+        intro=("A flat pin left open, or held near half the supply through a high resistance, must read "
+               "PTAT mode and leave the supply current as it is. CI holds the pulse current and the mode "
+               "read-back under that condition at every corner (rows open_flat_pulse_current and "
+               "open_flat_readback). The whole loop's supply current under it takes one loop_full run of "
+               "about 10 core-minutes, which CI's CPU budget has no room for, so it runs here, from "
+               "open_pin/open_pin.toml, at tt as the locked supply-current row does. Its limits are "
+               "within 5% of the 1.80 uA that loop_full reads at tt with flat driven low. The verdict "
+               "below is signoff's own line, a failure included."),
+        sims=[("loop_full", "tt", "flat_open=1 vref=1.0")],
+        rows=["open_flat_supply_current"],
+        config="open_pin/open_pin.toml",
+    ),
 }
 
 ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<text>.*)$")
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>\w+(?: [\w.]+=\S+)*): (?P<figures>.*)$")
 
 
-def sim_command(bench, corners, conditions):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--samples", "0"]
+def sim_command(bench, corners, conditions, config=CONFIG):
+    command = ["signoff", "sim", config, bench, "--corner", corners, "--samples", "0"]
     for condition in conditions.split() if conditions else []:
         command += ["--at", condition]
     return command
@@ -81,9 +114,9 @@ def log_name(sim):
     return f"{bench}_{corners.replace(',', '_')}.log"
 
 
-def run(sim, folder):
+def run(sim, folder, config=CONFIG):
     log = os.path.join(folder, log_name(sim))
-    command = sim_command(*sim)
+    command = sim_command(*sim, config)
     print(f"recorded_runs: {' '.join(command)}", flush=True)
     started = time.time()
     with open(log, "w") as handle:
@@ -145,7 +178,7 @@ def main(arguments):
             started = time.time()
             date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
             with ThreadPoolExecutor(len(chosen.sims)) as pool:
-                outcomes = list(pool.map(lambda sim: run(sim, folder), chosen.sims))
+                outcomes = list(pool.map(lambda sim: run(sim, folder, chosen.config), chosen.sims))
             seconds = time.time() - started
             runs = [(command, code, elapsed, log_name(sim))
                     for sim, (command, code, elapsed, _) in zip(chosen.sims, outcomes)]

@@ -10,13 +10,15 @@ top = start("dac_core")
 
 
 # Floorplan
-# The pair and its guard ring take the left half. The PMOS devices share one NWell at the top right,
+# The pair and its guard ring take the left half, and the flat mode's rsil string a column of its own
+# on the right. The PMOS devices share one NWell at the top right,
 # and the NMOS cascodes, bias devices and resistor sit below them. Nets cross between the right-hand
 # blocks on Metal4 tracks in the channel, reached by Metal3 drops.
 
 TRACK = {
     "wide_source": 39, "wide_drain": 40, "pair_gate": 41, "ncas": 42, "arm": 43, "feed": 44,
-    "en_n": 45, "pbias": 46, "pcas": 47, "en": 48, "out": 49,
+    "en_n": 45, "pbias": 46, "pcas": 47, "en": 48, "out": 49, "flat": 50, "flat_n": 51,
+    "flat_b": 52,
 }
 
 # Over the pair the three pair nets run in the gap between its middle and upper rows, so that no
@@ -149,6 +151,34 @@ def run_end(run, end):
     return RUNS_X + run * RUN_DX + 0.25, RUNS_Y - 0.28 if end == 0 else RUNS_Y + RUN_L + 0.28
 
 
+# PTAT mode switch under the rppd runs, beside the string's low end, with its own substrate tap
+XM21 = Mos("nmosHV", 108.0, 2.6, 10, 0.45, ng=2)
+XM21.gate_pad()
+place("ptap1", 107.5, 0.5, w="3u", l="0.8u")
+
+# mode inverter and the half-latch pull-down, below the start-up feed
+XM23 = Mos("nmosHV", 88.0, 24.0, 0.5, 1)
+XM25 = Mos("nmosHV", 90.0, 18.0, 0.5, 10)
+for device in (XM23, XM25):
+    device.gate_pad()
+rect("ThickGateOx", 87.7, 17.5, 101.0, 26.1)
+
+# rsil string: 40 equal runs between dummy runs, the flat mode's switch beside its low end
+RSIL_X, RSIL_Y, RSIL_L, RSIL_RUNS = 129.4, -17.0, 110.0, 40
+for run in range(RSIL_RUNS + 2):
+    place("rsil", RSIL_X + run * RUN_DX, RSIL_Y, w="0.5u", l=f"{RSIL_L:g}u", b="0")
+RSIL_LEFT, RSIL_RIGHT = RSIL_X - 1.2, RSIL_X + (RSIL_RUNS + 1) * RUN_DX + 1.7
+place("ptap1", RSIL_LEFT - 0.5, RSIL_Y - 0.5, w="1u", l=f"{RSIL_L + 1:g}u")
+place("ptap1", RSIL_RIGHT - 0.5, RSIL_Y - 0.5, w="1u", l=f"{RSIL_L + 1:g}u")
+XM22 = Mos("nmosHV", RSIL_RIGHT + 2.0, RSIL_Y + 0.5, 10, 0.45, ng=2)
+XM22.gate_pad()
+
+
+def rsil_end(run, end):
+    """Centre of an rsil run's contact pad: end 0 at the bottom, 1 at the top."""
+    return RSIL_X + run * RUN_DX + 0.25, RSIL_Y - 0.2 if end == 0 else RSIL_Y + RSIL_L + 0.2
+
+
 # PMOS block in one NWell
 MIRROR_X, MIRROR_TOP, MIRROR_DX = 70.0, 90.0, 6.6
 MIRROR_W, MIRROR_L = 5, 22
@@ -158,7 +188,10 @@ PCAS_Y = CASCODE_TOP - 3.3
 rect("NWell", 68.2, SWITCH_Y - 3.2, 115.8, MIRROR_TOP + 2.7)
 rect("ThickGateOx", 68.2, SWITCH_Y - 3.2, 115.8, MIRROR_TOP + 2.7)
 place("ntap1", 69.0, MIRROR_TOP + 1.0, w="45u", l="1u")
-place("ntap1", 69.0, SWITCH_Y - 2.5, w="46u", l="1u")
+place("ntap1", 69.0, SWITCH_Y - 2.5, w="51u", l="1u")
+# The NWell reaches right past the switch row for the mode inverters' PMOS devices.
+rect("NWell", 115.0, SWITCH_Y - 3.2, 122.0, SWITCH_Y + 5.5)
+rect("ThickGateOx", 115.0, SWITCH_Y - 3.2, 122.0, SWITCH_Y + 5.5)
 
 # mirror and output row, interdigitated
 MIRROR_ROW = ["dummy", "XM11A", "XM5", "XM6", "XM11B", "dummy"]
@@ -179,8 +212,14 @@ XM16 = Mos("pmosHV", 106.0, SWITCH_Y, 0.5, 0.45)
 XM17 = Mos("pmosHV", 108.0, SWITCH_Y, 0.5, 0.45)
 XM18 = Mos("pmosHV", 110.0, SWITCH_Y, 0.5, 0.45)
 XM13 = Mos("pmosHV", 112.0, SWITCH_Y, 0.5, 0.45)
-for device in (XM10, XM16, XM17, XM18, XM13):
+XM24 = Mos("pmosHV", 116.8, SWITCH_Y, 4, 0.45)
+XM27 = Mos("pmosHV", 119.0, SWITCH_Y, 2, 0.45)
+for device in (XM10, XM16, XM17, XM18, XM13, XM24, XM27):
     device.gate_pad()
+
+# second mode inverter's NMOS, right of the NWell, its source on the rsil string's vss bar
+XM26 = Mos("nmosHV", 123.5, SWITCH_Y - 2.0, 1, 0.45)
+XM26.gate_pad()
 
 # arm capacitor beside the PMOS block
 CAP_X, CAP_Y = 117.5, 81.5
@@ -334,8 +373,8 @@ for run, end in ((1, 0), (2, 1), (3, 0), (4, 1)):
 for end in (0, 1):
     x, y = run_end(0, end)
     rect("Metal1", RUNS_X - 1.2, y - 0.15, x, y + 0.15)
-    # Start the bottom strap at run 5, whose lower end is the chain's vss end.
-    x, y = run_end(5 if end == 0 else 6, end)
+    # Run 5's lower end is the chain's low end, r_ptat, so both straps start at the dummy run 6.
+    x, y = run_end(6, end)
     rect("Metal1", x, y - 0.15, RUNS_X + 6 * RUN_DX + 1.7, y + 0.15)
 x, y = run_end(1, 1)
 rect("Metal1", x - 0.16, y, x + 0.16, y + 1.2)
@@ -349,10 +388,127 @@ via(5, arm_x, arm_y)
 stack(arm_x, arm_y, 3, 5)
 drop("arm", arm_x, arm_y)
 
+# PTAT mode switch: sources to the vss strap, drain to run 5's lower end, gate to flat_n
+for index in (0, 2):
+    x, _ = XM21.strip_point(index)
+    rect("Metal1", x - 0.08, ring_bottom + 0.5, x + 0.08, 2.7)
+x, y = XM21.strip_point(1)
+ptat_x, ptat_y = run_end(5, 0)
+via(1, x, y)
+hwire(2, x, ptat_x, y)
+vwire(2, ptat_x, y, ptat_y)
+via(1, ptat_x, ptat_y)
+label(1, "r_ptat", ptat_x, ptat_y)
+gx, gy = XM21.gate_point()
+via(1, gx, gy)
+hwire(2, 103.3, gx, gy)
+via(2, 103.3, gy)
+drop("flat_n", 103.3, gy)
+
+# mode inverter and pull-down: sources to the vss strap, flat from the inverter's gate to the
+# pull-down's drain on Metal2, flat_n from the inverter's drain and the pull-down's gate
+for device, top_y in ((XM23, XM23.w), (XM25, XM25.w)):
+    x, _ = device.strip_point(0)
+    rect("Metal1", x - 0.08, ring_bottom + 0.5, x + 0.08, device.at(0, top_y / 2)[1])
+gx, gy = XM23.gate_point()
+dx, dy = XM25.strip_point(1)
+via(1, gx, gy)
+hwire(2, gx, dx, gy)
+vwire(2, dx, dy, gy)
+via(1, dx, dy)
+via(2, dx, gy)
+drop("flat", dx, gy)
+# flat_n runs on Metal2 from the inverter's drain to the pull-down's gate, clear of the pbias drop
+x, y = XM23.strip_point(1)
+gx, gy = XM25.gate_point()
+via(1, x, y)
+vwire(2, x, y, 21.5)
+hwire(2, x, gx, 21.5)
+vwire(2, gx, gy, 21.5)
+stack(gx, gy, 1, 3)
+drop("flat_n", gx, gy)
+
+# mode inverter's PMOS: source to the vdd tie, gate to flat, drain to flat_n
+x, _ = XM24.strip_point(0)
+rect("Metal1", x - 0.08, SWITCH_Y - 1.7, x + 0.08, SWITCH_Y + 0.1)
+gx, gy = XM24.gate_point()
+via(1, gx, gy)
+hwire(2, 116.2, gx, gy)
+via(2, 116.2, gy)
+drop("flat", 116.2, gy)
+x, y = XM24.strip_point(1)
+via(1, x, y)
+hwire(2, x, 118.6, y)
+via(2, 118.6, y)
+drop("flat_n", 118.6, y)
+
+# second mode inverter: flat_n in from the first one's drain, flat_b out to the flat mode's switch
+x, _ = XM27.strip_point(0)
+rect("Metal1", x - 0.08, SWITCH_Y - 1.7, x + 0.08, SWITCH_Y + 0.1)
+gx, gy = XM27.gate_point()
+via(1, gx, gy)
+hwire(2, 118.6, gx, gy)
+vwire(2, 118.6, XM24.strip_point(1)[1], gy)
+x, y = XM27.strip_point(1)
+via(1, x, y)
+hwire(2, x, 121.3, y)
+via(2, 121.3, y)
+drop("flat_b", 121.3, y)
+x, _ = XM26.strip_point(0)
+source_y = XM26.at(0, -0.9)[1]
+rect("Metal1", x - 0.08, source_y - 0.15, x + 0.08, XM26.at(0, 0.5)[1])
+rect("Metal1", x - 0.08, source_y - 0.15, RSIL_LEFT, source_y + 0.15)
+x, y = XM26.strip_point(1)
+via(1, x, y)
+hwire(2, 121.3, x, y)
+vwire(2, 121.3, y, XM27.strip_point(1)[1])
+gx, gy = XM26.gate_point()
+stack(gx, gy, 1, 3)
+drop("flat_n", gx, gy)
+
+# rsil string: wide_source at run 1's lower end, straps alternating top and bottom, run 40's lower
+# end is r_flat
+for run in range(1, RSIL_RUNS):
+    end = 1 if run % 2 == 1 else 0
+    x1, y = rsil_end(run, end)
+    x2, _ = rsil_end(run + 1, end)
+    rect("Metal1", x1, y - 0.13, x2, y + 0.13)
+# dummy runs and the vss bars: bars over the taps, joined below the pads and to the vss strap
+for x in (RSIL_LEFT, RSIL_RIGHT):
+    rect("Metal1", x - 0.42, RSIL_Y - 2.0, x + 0.42, RSIL_Y + RSIL_L + 0.6)
+for end in (0, 1):
+    x, y = rsil_end(0, end)
+    rect("Metal1", RSIL_LEFT, y - 0.13, x, y + 0.13)
+    x, y = rsil_end(RSIL_RUNS + 1, end)
+    rect("Metal1", x, y - 0.13, RSIL_RIGHT, y + 0.13)
+rect("Metal1", 117.0, ring_bottom + 0.1, RSIL_LEFT, ring_bottom + 0.9)
+switch_right, _ = XM22.strip_point(2)
+rect("Metal1", RSIL_LEFT, RSIL_Y - 2.0, switch_right + 0.08, RSIL_Y - 1.2)
+x, y = rsil_end(1, 0)
+via(1, x, y)
+hwire(2, 126.5, x, y)
+via(2, 126.5, y)
+drop("wide_source", 126.5, y)
+
+# flat mode switch: sources to the bar below the pads, drain to run 40's lower end, gate to flat
+for index in (0, 2):
+    x, _ = XM22.strip_point(index)
+    rect("Metal1", x - 0.08, RSIL_Y - 1.6, x + 0.08, RSIL_Y + 0.6)
+x, y = XM22.strip_point(1)
+flat_x, flat_y = rsil_end(RSIL_RUNS, 0)
+via(1, x, y)
+hwire(2, flat_x, x, y)
+vwire(2, flat_x, flat_y, y)
+via(1, flat_x, flat_y)
+label(1, "r_flat", flat_x, flat_y)
+x, y = XM22.gate_point()
+stack(x, y, 1, 3)
+drop("flat_b", x, y)
+
 # draw tracks between their outer drops
 for net, y in TRACK.items():
     hwire(4, min(taps[net]), max(taps[net]), y)
-for net in ("en", "en_n", "out"):
+for net in ("en", "en_n", "out", "flat"):
     label(4, net, min(taps[net]), TRACK[net])
 
 # check Metal4 over the pair's units

@@ -6,7 +6,7 @@ import sys
 from collections import OrderedDict
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
-RESISTOR_MODELS = ("rppd",)
+RESISTOR_MODELS = ("rppd", "rsil")
 SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)

@@ -46,6 +46,7 @@ def main():
         return 1
 
     results["vref_v"] = pulse.electrode_v
+    results["mode_mv"] = 1e3 * pulse.mode_v
     results["offset_mv"] = 1e3 * offset
     results["dac_noise_1hz_pa"] = 1e12 * noise.psd(dac_noise, 1.0) ** 0.5
     results["dac_noise_exponent"] = dac_noise.exponent

@@ -149,9 +149,10 @@ def pulse_of(columns, supply):
     """The DAC pulse of a dac_pulse record, with time from the enable's rising edge.
 
     The pulse's electrode_v is the mean electrode voltage over the enable-high part of the record,
-    the Vref at which the pulse was simulated.
+    the Vref at which the pulse was simulated, and its mode_v the mean of v(r_ptat) - v(r_flat)
+    over the same part: about +59 mV in flat mode and -59 mV in PTAT mode.
     """
-    for column in ("time", "enable", "current", "electrode"):
+    for column in ("time", "enable", "current", "electrode", "mode"):
         if column not in columns:
             raise CircuitError(f"pulse record has no column {column}")
     time, enable = columns["time"], columns["enable"]
@@ -171,6 +172,14 @@ def pulse_of(columns, supply):
         raise CircuitError(f"pulse record: {error}") from error
     if not math.isfinite(pulse.electrode_v):
         raise CircuitError("pulse record: the electrode voltage is not finite")
+
+    # mode read-back while enabled
+    try:
+        pulse.mode_v = average(time, columns["mode"], rising[0], falling[0])
+    except WaveformError as error:
+        raise CircuitError(f"pulse record: {error}") from error
+    if not math.isfinite(pulse.mode_v):
+        raise CircuitError("pulse record: the mode read-back is not finite")
     return pulse
 
 

@@ -95,7 +95,8 @@ class PulseElectrode(unittest.TestCase):
         time = np.linspace(0, 600e-6, 601)
         enable = np.where((time > 10e-6) & (time < 498e-6), SUPPLY, 0.0)
         current = np.where(enable > 0, 2e-6, 0.0)
-        return {"time": time, "enable": enable, "current": current, "electrode": np.full_like(time, electrode)}
+        return {"time": time, "enable": enable, "current": current, "electrode": np.full_like(time, electrode),
+                "mode": np.full_like(time, -0.059)}
 
     def test_electrode_voltage_of_the_pulse(self):
         print("the pulse record gives the electrode voltage it ran at")
@@ -114,6 +115,47 @@ class PulseElectrode(unittest.TestCase):
         del columns["electrode"]
         with self.assertRaises(CircuitError):
             pulse_of(columns, SUPPLY)
+
+
+class PulseMode(unittest.TestCase):
+    def record(self, mode):
+        columns = PulseElectrode.record(None, 1.0)
+        columns["mode"] = np.where(columns["enable"] > 0, mode, 0.0)
+        return columns
+
+    def test_mode_of_the_pulse(self):
+        print("the pulse record gives the mode read-back, flat and PTAT alike")
+        for value in (0.059, -0.059):
+            self.assertAlmostEqual(pulse_of(self.record(value), SUPPLY).mode_v, value, delta=1e-3)
+
+    def test_mode_only_while_enabled(self):
+        print("the mode read-back is taken while the enable is high")
+        columns = self.record(0.059)
+        columns["mode"] = np.where(columns["enable"] > 0, 0.059, -0.059)
+        self.assertAlmostEqual(pulse_of(columns, SUPPLY).mode_v, 0.059, delta=1e-3)
+
+    def test_missing_mode_fails(self):
+        print("a pulse record without the mode read-back fails")
+        columns = self.record(0.059)
+        del columns["mode"]
+        with self.assertRaises(CircuitError):
+            pulse_of(columns, SUPPLY)
+
+
+class FlatDeck(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="model_flat_")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_row_flat_comes_last(self):
+        print("a row's flat = 1 is the pulse deck's last .param flat, after the pin's default")
+        path = write_deck(corner(self.folder, {"vdd": SUPPLY, "flat": 1}), "benches/dac_pulse.sp", "flat")
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.lower().startswith(".param flat")]
+        self.assertEqual(lines[0], ".param flat=0 flat_open=0")
+        self.assertEqual(lines[-1], ".param flat=1")
 
 
 if __name__ == "__main__":

@@ -176,7 +176,8 @@ class Pulse(Files):
         enable = np.clip((time - 10e-6) / 10e-6, 0, 1) * 3.3
         enable[time >= 500e-6] = 0.0
         current = np.where(enable > 0, 2e-6, 1e-12)
-        lines = [" time enable current electrode"] + [f" {t:.6e} {e:.6e} {c:.6e} 1.0" for t, e, c in zip(time, enable, current)]
+        lines = [" time enable current electrode mode"] + [f" {t:.6e} {e:.6e} {c:.6e} 1.0 -0.057"
+                                                           for t, e, c in zip(time, enable, current)]
         return self.write("dac_pulse.txt", "\n".join(lines) + "\n")
 
     def test_time_from_the_corner_supply_midpoint(self):
@@ -231,6 +232,23 @@ class Measures(unittest.TestCase):
         fractions = np.array([0.0, 0.25, 0.5, 1.0])
         ones = np.array([0, 300, 500, 900])
         np.testing.assert_allclose(plots.transfer_error_pct(fractions, ones, count), [0.0, 5.0, 0.0, -10.0])
+
+
+class GainDrift(unittest.TestCase):
+    def test_change_from_27c(self):
+        print("the temperature run's currents and their change from 27 C, in order of temperature")
+        temps, currents, change = plots.gain_drift({"pulse_current_0c_ua": 1.8, "pulse_current_27c_ua": 2.0,
+                                                    "pulse_current_70c_ua": 2.3})
+        np.testing.assert_allclose(temps, [0, 27, 70])
+        np.testing.assert_allclose(currents, [1.8, 2.0, 2.3])
+        np.testing.assert_allclose(change, [-10.0, 0.0, 15.0])
+
+    def test_missing_or_bad_current_fails(self):
+        print("a temperature run without a current, or with one not positive, fails")
+        with self.assertRaises(plots.PlotError):
+            plots.gain_drift({"pulse_current_0c_ua": 1.8, "pulse_current_27c_ua": 2.0})
+        with self.assertRaises(plots.PlotError):
+            plots.gain_drift({"pulse_current_0c_ua": 1.8, "pulse_current_27c_ua": 0.0, "pulse_current_70c_ua": 2.3})
 
 
 if __name__ == "__main__":
