@@ -820,3 +820,29 @@ Drops to the mode tracks
    drop (layout/dac_core.py stops on such a crossing); it now runs on Metal2 to the pull-down's
    gate and drops there. The planted fault lost_cascode_bias adds a vdd track, which moved from
    50 to 53, above the mode tracks.
+
+The flat-mode string made the loop decks slow
+   With the rsil string in the DAC core, a clean-clone CI run's loop decks each took over 22
+   CPU-minutes, against about 10 before, and CI would have taken about 50 minutes. A 12 ms cut of
+   the loop deck at tt took the same number of time steps as the core without the string (18,584
+   against 18,593) and the same Newton iterations, but ngspice's ``rusage`` gave 21.7 s of matrix
+   factoring against 5.3 s. The cause was in the extraction: signoff's extraction leaves each
+   resistor run's body as a net of its own that touches no device, held to ground by 1e15 Ohm,
+   with its area capacitance to vss and small couplings to its own pads, to the next body and to
+   flat_b; the string added 42 such nets to the 7 of the rppd runs, and their factoring cost far
+   more than their size. Replacing the rsil runs by ideal resistors changed nothing (75 s against
+   77 s), and moving the mode nets' couplings to ground changed little (17.4 s against 19.5 s
+   over a 3 ms cut, 14.3 s without the string); merging the body nets into vss brought the
+   factoring over that cut back to 1.6 s. Fix: layout/reduce_netlist.py folds each body onto its own run's two terminals, half
+   of each capacitor to each, the run found as the resistor whose two terminals the body couples
+   to most; a dummy's body folds onto vss. Dropping the bodies outright would be closer to the
+   physics, since the kit's resistor models carry the body's capacitance themselves (10.6 fF for
+   a 110 um rsil run in an AC run, against 11.1 fF on the body net), but it took the netlist's
+   wiring to 405 fF, under half of Magic's 960.5 fF, and signoff then refuses the netlist as not
+   an extraction of the cell; the folded netlist keeps 910.5 fF and counts the body capacitance
+   twice (about 0.5 pF along the rsil string). The 12 ms cut then took 7.1 s of factoring and
+   84 s in all against 74 s for the core without the string, three runs side by side. The pulse
+   current read the same to five digits at tt and fast_hot in both modes, and the enable
+   settling moved by at most 0.04 us (``signoff sim`` of dac_pulse and dac_enable, extracted
+   core, 2026-12-24). The DAC core's own configuration simulates Magic's netlist as it is, bodies
+   and all.

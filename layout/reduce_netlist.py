@@ -117,6 +117,97 @@ def reduce_subcircuit(lines, geometry):
     return devices + kept, dropped, sum(group["count"] for group in groups.values()), len(groups)
 
 
+def instance_nets(fields):
+    """Nets of one instance line: the fields before its first parameter, less the subcircuit's name"""
+    nets = []
+    for field in fields[1:]:
+        if "=" in field:
+            break
+        nets.append(field)
+    return nets[:-1]
+
+
+def is_leak(fields):
+    return fields[0][0].upper() == "R" and fields[0].lower().startswith("rfloat")
+
+
+def fold_resistor_bodies(lines, ports):
+    """Fold each resistor run's body net onto the run's two terminals, half of each capacitor to each.
+
+    signoff's extraction leaves the body of each resistor run as a net that touches no device (the
+    device's terminals are its contacts), held to ground by 1e15 Ohm, with the body's area
+    capacitance to vss, about 0.02 fF to each of its own contact pads and to the pads beside it, and
+    its coupling to the next run's body. ngspice's factoring of such nets took 3.6 times the factor
+    time of the loop decks with the 42 rsil bodies of the flat-mode string in them. A body's run is
+    the resistor whose two terminals it couples to most; a dummy run, shorted to one net, takes the
+    bodies that couple to no live run, and a capacitor that folds onto one net at both ends goes.
+    The kit's rsil and rppd models carry the body's capacitance to their bulk themselves (an AC run
+    gives 10.6 fF for a 110 um rsil run, against 11.1 fF on the body net), so the folded netlist
+    counts it twice, about 0.5 pF on the rsil string, where the extraction as it is counts it once
+    (its body nets float). A net that touches no device and belongs to no run fails.
+    Returns the lines, the number of bodies folded and the number of lines that went.
+    """
+    touched = set(ports) | {"0"}
+    runs = []
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] in "*+." or fields[0][0].upper() == "C" or is_leak(fields):
+            continue
+        if fields[0][0].upper() == "X":
+            touched.update(instance_nets(fields))
+            if len(fields) > 4 and fields[4].lower() in RESISTOR_MODELS:
+                runs.append((fields[1], fields[2]))
+        else:
+            touched.update(fields[1:3])
+
+    couplings = {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0].upper() != "C" and not is_leak(fields):
+            continue
+        if len(fields) < 4:
+            raise NetlistError(f"{fields[0]}: expected two nets and a value")
+        for net, other in ((fields[1], fields[2]), (fields[2], fields[1])):
+            if net not in touched:
+                amount = value(fields[3]) if fields[0][0].upper() == "C" else 0.0
+                couplings.setdefault(net, {}).setdefault(other, 0.0)
+                couplings[net][other] += amount
+
+    ends = {}
+    for body, near in couplings.items():
+        live = [(near.get(a, 0.0) + near.get(b, 0.0), (a, b)) for a, b in runs
+                if a != b and a in near and b in near]
+        shorted = sorted({a for a, b in runs if a == b and a in near})
+        if live:
+            live.sort(reverse=True)
+            if len(live) > 1 and live[0][0] == live[1][0] and live[0][1] != live[1][1]:
+                raise NetlistError(f"{body} couples equally to runs {live[0][1]} and {live[1][1]}")
+            ends[body] = live[0][1]
+        elif len(shorted) == 1:
+            ends[body] = (shorted[0], shorted[0])
+        else:
+            raise NetlistError(f"{body} touches no device and belongs to no resistor run")
+
+    kept, removed = [], 0
+    for line in lines:
+        fields = line.split()
+        if fields and is_leak(fields) and fields[1] in ends:
+            removed += 1
+            continue
+        if not fields or fields[0][0].upper() != "C" or not (fields[1] in ends or fields[2] in ends):
+            kept.append(line)
+            continue
+        removed += 1
+        first = ends.get(fields[1], (fields[1],))
+        second = ends.get(fields[2], (fields[2],))
+        share = value(fields[3]) / (len(first) * len(second))
+        for i, a in enumerate(first):
+            for j, b in enumerate(second):
+                if a != b:
+                    kept.append(f"{fields[0]}_{i}{j} {a} {b} {share:.6g}\n")
+    return kept, len(ends), removed
+
+
 def reduce_netlist(text, cell, geometry):
     lines = text.splitlines(keepends=True)
     starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
@@ -130,11 +221,12 @@ def reduce_netlist(text, cell, geometry):
     if any(line.startswith("+") for line in lines[start + 1:end]):
         raise NetlistError(f"subcircuit {cell} has continuation lines, which this script does not read")
 
-    body, dropped, fingers, devices = reduce_subcircuit(lines[start + 1:end], geometry)
+    folded, bodies, removed = fold_resistor_bodies(lines[start + 1:end], lines[start].split()[2:])
+    body, dropped, fingers, devices = reduce_subcircuit(folded, geometry)
     if devices == 0:
         raise NetlistError(f"subcircuit {cell} has no MOS device")
     reduced = lines[:start + 1] + body + lines[end:]
-    return "".join(reduced), dropped, fingers, devices
+    return "".join(reduced), dropped, fingers, devices, (bodies, removed)
 
 
 def main(arguments):
@@ -147,7 +239,7 @@ def main(arguments):
         geometry = kit_geometry(os.environ.get("PDK_ROOT", "/opt/pdk"))
         with open(source) as file:
             text = file.read()
-        reduced, dropped, fingers, devices = reduce_netlist(text, cell, geometry)
+        reduced, dropped, fingers, devices, (bodies, removed) = reduce_netlist(text, cell, geometry)
     except (OSError, NetlistError) as error:
         print(f"reduce_netlist.py: {error}", file=sys.stderr)
         return 1
@@ -156,7 +248,8 @@ def main(arguments):
     os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
     with open(target, "w") as file:
         file.write(header + reduced)
-    print(f"{cell}: dropped {dropped} shorted dummies, merged {fingers} fingers into {devices} devices, wrote {target}")
+    print(f"{cell}: dropped {dropped} shorted dummies, merged {fingers} fingers into {devices} devices, "
+          f"folded {bodies} resistor bodies onto their runs in place of {removed} lines, wrote {target}")
     return 0
 
 

@@ -33,8 +33,8 @@ def devices(text):
 
 class Reduction(unittest.TestCase):
     def setUp(self):
-        self.text, self.dropped, self.fingers, self.count = reduce_netlist(read_case("reduce_core.spice"), "core",
-                                                                            GEOMETRY)
+        self.text, self.dropped, self.fingers, self.count, self.loose = reduce_netlist(
+            read_case("reduce_core.spice"), "core", GEOMETRY)
         self.devices = devices(self.text)
 
     def test_shorted_dummies_dropped(self):
@@ -85,14 +85,80 @@ class Reduction(unittest.TestCase):
         self.assertEqual(lines[-1], ".ends")
 
 
+def capacitance(text):
+    """Capacitance between each pair of nets, in fF, summed over the capacitor lines"""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] == "C":
+            pair = tuple(sorted(fields[1:3]))
+            found[pair] = found.get(pair, 0.0) + value(fields[3]) * 1e15
+    return found
+
+
+class ResistorBodies(unittest.TestCase):
+    def setUp(self):
+        self.text, _, _, _, self.folded = reduce_netlist(read_case("reduce_body.spice"), "core", GEOMETRY)
+        self.caps = capacitance(self.text)
+
+    def test_bodies_folded(self):
+        print("checking that three resistor bodies go, with their leaks and the ten capacitors on them")
+        self.assertEqual(self.folded, (3, 13))
+        for net in ("body_a", "body_b", "body_c", "Rfloat"):
+            self.assertNotIn(net, self.text)
+
+    def test_halves_on_each_run(self):
+        print("checking each body's capacitance split between its own run's two terminals")
+        # body_a is X2's (mid, top); body_b is X3's (top, low), not X2's, which it couples to less
+        self.assertAlmostEqual(self.caps[("mid", "vss")], 5.55 + 0.6, delta=1e-9)
+        self.assertAlmostEqual(self.caps[("low", "vss")], 5.55, delta=1e-9)
+        self.assertAlmostEqual(self.caps[("top", "vss")], 5.55 + 5.55 + 0.6, delta=1e-9)
+        # body to body: a quarter on each pair of terminals, the one on top's own pair gone
+        # plus each body's 0.02 fF to its own pads, and body_b's 0.004 fF to mid in halves
+        self.assertAlmostEqual(self.caps[("low", "mid")], 0.3675 + 0.002, delta=1e-9)
+        self.assertAlmostEqual(self.caps[("mid", "top")], 0.3 + 0.3675 + 0.01 + 0.01 + 0.002, delta=1e-9)
+        self.assertAlmostEqual(self.caps[("low", "top")], 0.3675 + 0.01 + 0.01, delta=1e-9)
+
+    def test_dummy_body_on_its_net(self):
+        print("checking that a dummy run's body folds onto the net that shorts it")
+        # body_c couples to no live run: its 14 fF to vss folds onto vss and goes, its 1.2 fF to
+        # body_a lands on mid and top at 0.6 fF each (counted in the vss totals above)
+        self.assertNotIn(("vss", "vss"), self.caps)
+
+    def test_other_lines_kept(self):
+        print("checking that the runs, the wire between live nets and a port's capacitor stay")
+        lines = self.text.splitlines()
+        for line in ("X2 mid top vss rsil l=110u w=0.5u b=0", "X3 top low vss rsil l=110u w=0.5u b=0",
+                     "Cw10 mid top 0.3f", "Cw11 sense vss 0.5f"):
+            self.assertIn(line, lines)
+
+    def test_garbled_capacitor_fails(self):
+        print("checking that a capacitor line without its value fails")
+        text = read_case("reduce_body.spice").replace("Cw2 body_a body_b 1.47f", "Cw2 body_a body_b")
+        with self.assertRaises(NetlistError):
+            reduce_netlist(text, "core", GEOMETRY)
+
+    def test_net_of_no_run_fails(self):
+        print("checking that a net that touches no device and no run's terminals fails")
+        text = read_case("reduce_body.spice").replace("X4 vss vss vss rsil l=110u w=0.5u b=0\n", "")
+        with self.assertRaises(NetlistError):
+            reduce_netlist(text, "core", GEOMETRY)
+
+    def test_equal_runs_fail(self):
+        print("checking that a body coupled equally to two runs fails")
+        text = read_case("reduce_body.spice").replace("Cw7 mid body_b 0.004f", "Cw7 mid body_b 0.02f")
+        with self.assertRaises(NetlistError):
+            reduce_netlist(text, "core", GEOMETRY)
+
+
 class Capacitor(unittest.TestCase):
     def test_mim_passes_through(self):
         print("checking that a MIM capacitor passes through beside merged devices")
-        text, dropped, fingers, count = reduce_netlist(read_case("reduce_mim.spice"), "stage", GEOMETRY)
+        text, dropped, fingers, count, loose = reduce_netlist(read_case("reduce_mim.spice"), "stage", GEOMETRY)
         lines = text.splitlines()
         self.assertIn("X2 out vss cap_cmim l=10u w=10u", lines)
         self.assertIn("Cw0 out vss 3.2f", lines)
-        self.assertEqual((dropped, fingers, count), (0, 2, 2))
+        self.assertEqual((dropped, fingers, count, loose), (0, 2, 2, (0, 0)))
         self.assertEqual(lines[-1], ".ends stage")
 
 
