@@ -846,3 +846,17 @@ The flat-mode string made the loop decks slow
    settling moved by at most 0.04 us (``signoff sim`` of dac_pulse and dac_enable, extracted
    core, 2026-12-24). The DAC core's own configuration simulates Magic's netlist as it is, bodies
    and all.
+
+Stalls on the mode nets
+   With the resistor bodies folded, the next clean-clone CI run (1806 s, 168.6 core-minutes)
+   lost three loop runs to 'timestep too small': loop at fast_hot at 34.79 ms ('trouble with
+   node "flat"'), loop at slow_cold at 70.43 ms (clk) and the agreement loop at slow_cold at
+   11.84 ms (reset_n); the other ten loop-type runs went through. Hand copies of the three decks,
+   cut to just past each stop, stalled at the same points. A 100 fF wire on the flat pin ran two
+   of them through but stalled the slow_cold loop at 13.79 ms, on node flat again. Two changes
+   each ran all three through to 36 ms, 71 ms and 13 ms: a 1 pF load on the pin, and moving the
+   mode nets' couplings to other nets onto vss at both ends. The mode nets hold still in every
+   bench except the mode-change and power-up benches, so to the other net such a coupling is one
+   to vss, and the most that a mode change could push through them is 30 fC against a 930 pC
+   pulse. layout/reduce_netlist.py now does the second, for flat, flat_n and flat_b, and the
+   benches keep the pin's 10 kOhm driver with no added load.

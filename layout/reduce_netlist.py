@@ -208,6 +208,35 @@ def fold_resistor_bodies(lines, ports):
     return kept, len(ends), removed
 
 
+# Nets that hold still in every bench but two: the DAC core's mode nets, set by the flat pin
+STATIC_NETS = {"dac_core": ("flat", "flat_n", "flat_b")}
+
+
+def ground_static_couplings(lines, static):
+    """Move each capacitor between a static net and another net to vss at both ends.
+
+    For the other net, a capacitor to a net that does not move is one to vss. In the DAC core the
+    mode nets couple to nets other than vdd and vss through 2.6 fF (flat), 4.3 fF (flat_n) and
+    2.3 fF (flat_b), and to vdd through 2.2 fF in all. Only the mode-change bench and the power-up
+    bench move them: a change of flat over the mode-change bench's 100 us edge would push at most
+    3.3 V times 9.2 fF, 30 fC, against a pulse charge of about 930 pC. With these couplings in place, each loop deck that stopped
+    with 'timestep too small' at slow_cold and fast_hot ran through, and the node that ngspice
+    named was flat (doc/design_notes.rst, Stalls on the mode nets).
+    Returns the lines and the number of capacitors moved.
+    """
+    kept, moved = [], 0
+    for line in lines:
+        fields = line.split()
+        if (fields and fields[0][0].upper() == "C" and len(fields) >= 4
+                and (fields[1] in static) != (fields[2] in static) and "vss" not in fields[1:3]):
+            moved += 1
+            for suffix, net in (("a", fields[1]), ("b", fields[2])):
+                kept.append(f"{fields[0]}{suffix} {net} vss {fields[3]}\n")
+            continue
+        kept.append(line)
+    return kept, moved
+
+
 def reduce_netlist(text, cell, geometry):
     lines = text.splitlines(keepends=True)
     starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
@@ -222,11 +251,12 @@ def reduce_netlist(text, cell, geometry):
         raise NetlistError(f"subcircuit {cell} has continuation lines, which this script does not read")
 
     folded, bodies, removed = fold_resistor_bodies(lines[start + 1:end], lines[start].split()[2:])
+    folded, moved = ground_static_couplings(folded, STATIC_NETS.get(cell, ()))
     body, dropped, fingers, devices = reduce_subcircuit(folded, geometry)
     if devices == 0:
         raise NetlistError(f"subcircuit {cell} has no MOS device")
     reduced = lines[:start + 1] + body + lines[end:]
-    return "".join(reduced), dropped, fingers, devices, (bodies, removed)
+    return "".join(reduced), dropped, fingers, devices, (bodies, removed, moved)
 
 
 def main(arguments):
@@ -239,7 +269,7 @@ def main(arguments):
         geometry = kit_geometry(os.environ.get("PDK_ROOT", "/opt/pdk"))
         with open(source) as file:
             text = file.read()
-        reduced, dropped, fingers, devices, (bodies, removed) = reduce_netlist(text, cell, geometry)
+        reduced, dropped, fingers, devices, (bodies, removed, moved) = reduce_netlist(text, cell, geometry)
     except (OSError, NetlistError) as error:
         print(f"reduce_netlist.py: {error}", file=sys.stderr)
         return 1
@@ -249,7 +279,8 @@ def main(arguments):
     with open(target, "w") as file:
         file.write(header + reduced)
     print(f"{cell}: dropped {dropped} shorted dummies, merged {fingers} fingers into {devices} devices, "
-          f"folded {bodies} resistor bodies onto their runs in place of {removed} lines, wrote {target}")
+          f"folded {bodies} resistor bodies onto their runs in place of {removed} lines, "
+          f"moved {moved} couplings of static nets to vss, wrote {target}")
     return 0
 
 

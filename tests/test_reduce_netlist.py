@@ -103,7 +103,7 @@ class ResistorBodies(unittest.TestCase):
 
     def test_bodies_folded(self):
         print("checking that three resistor bodies go, with their leaks and the ten capacitors on them")
-        self.assertEqual(self.folded, (3, 13))
+        self.assertEqual(self.folded, (3, 13, 0))
         for net in ("body_a", "body_b", "body_c", "Rfloat"):
             self.assertNotIn(net, self.text)
 
@@ -151,6 +151,33 @@ class ResistorBodies(unittest.TestCase):
             reduce_netlist(text, "core", GEOMETRY)
 
 
+class StaticNets(unittest.TestCase):
+    def setUp(self):
+        self.text, _, _, _, self.counts = reduce_netlist(read_case("reduce_static.spice"), "dac_core", GEOMETRY)
+        self.caps = capacitance(self.text)
+
+    def test_couplings_to_vss(self):
+        print("checking that the mode nets' couplings to other nets move to vss at both ends")
+        self.assertEqual(self.counts[2], 2)
+        self.assertAlmostEqual(self.caps[("out", "vss")], 0.4, delta=1e-9)
+        self.assertAlmostEqual(self.caps[("flat", "vss")], 0.4, delta=1e-9)
+        self.assertAlmostEqual(self.caps[("flat_n", "vss")], 3 + 1.0, delta=1e-9)
+        self.assertAlmostEqual(self.caps[("vdd", "vss")], 1.0, delta=1e-9)
+        self.assertNotIn(("flat", "out"), self.caps)
+        self.assertNotIn(("flat_n", "vdd"), self.caps)
+
+    def test_other_couplings_kept(self):
+        print("checking that a coupling between two mode nets and one between other nets stay")
+        self.assertAlmostEqual(self.caps[("flat", "flat_n")], 0.2, delta=1e-9)
+        self.assertAlmostEqual(self.caps[("out", "vdd")], 2.0, delta=1e-9)
+
+    def test_other_cells_untouched(self):
+        print("checking that a cell with other nets of the same names keeps its couplings")
+        text = read_case("reduce_static.spice").replace("dac_core", "other")
+        caps = capacitance(reduce_netlist(text, "other", GEOMETRY)[0])
+        self.assertAlmostEqual(caps[("flat", "out")], 0.4, delta=1e-9)
+
+
 class Capacitor(unittest.TestCase):
     def test_mim_passes_through(self):
         print("checking that a MIM capacitor passes through beside merged devices")
@@ -158,7 +185,7 @@ class Capacitor(unittest.TestCase):
         lines = text.splitlines()
         self.assertIn("X2 out vss cap_cmim l=10u w=10u", lines)
         self.assertIn("Cw0 out vss 3.2f", lines)
-        self.assertEqual((dropped, fingers, count, loose), (0, 2, 2, (0, 0)))
+        self.assertEqual((dropped, fingers, count, loose), (0, 2, 2, (0, 0, 0)))
         self.assertEqual(lines[-1], ".ends stage")
 
 
