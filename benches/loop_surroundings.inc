@@ -29,7 +29,5 @@ Xcapture captured captured_n clk_logic bit_logic capture_reset vdd_logic 0 sg13g
 * netlist or options. A 10 pS junction shunt in place of the default 1 pS stops an earlier stall at
 * fast_hot. It carries at most 36 pA a junction, against the 0.3 uA input. trtol=14 in place of the
 * default 7 takes a quarter fewer Newton iterations and gives the same densities and electrode errors
-* within 0.002 mV; trtol=20 stalled in two of nine loop runs. reltol=3e-4 in place of the
-* configuration's 1e-4 took 0.54 of the time over the first 12 ms of the tt loop with the same bits
-* and the electrode within 0.2 uV; reltol=1e-3 stalled within 7 ms.
-.option maxord=1 gmin=1e-11 trtol=14 reltol=3e-4
+* within 0.002 mV; trtol=20 stalled in two of nine loop runs.
+.option maxord=1 gmin=1e-11 trtol=14

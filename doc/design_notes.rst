@@ -860,14 +860,3 @@ Stalls on the mode nets
    to vss, and the most that a mode change could push through them is 30 fC against a 930 pC
    pulse. layout/reduce_netlist.py now does the second, for flat, flat_n and flat_b, and the
    benches keep the pin's 10 kOhm driver with no added load.
-
-CI over 30 minutes with the flat mode
-   With the stalls gone, the clean-clone CI run took 1832 s and 221.8 core-minutes, every
-   configuration signed off. Its loop-type runs took 15 to 17 minutes each (loop 78.8
-   core-minutes over five runs, agreement 47.6 over three), against 10 to 13 before the flat
-   mode, and with nine of them on eight cores the last (the loop at Vref 0.7 V) started at 782 s
-   and ran on alone to the end. Over the first 12 ms of the tt loop, reltol=3e-4 in the loop decks
-   in place of the configuration's 1e-4 took 37.7 s against 69.1 s, with the same 13 bits and the
-   electrode's largest deviation 2.5182 mV against 2.5181 mV; an earlier probe over 20 ms took
-   0.71 of the time. The loop decks (loop, loop_full, loop_powerup, the agreement bench's loop and
-   the long run) now run at reltol=3e-4.
