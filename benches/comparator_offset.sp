@@ -69,7 +69,7 @@ save v(d) v(d_n) v(inn)
 * Each trial makes a plot of its own and drops it once d and d_n are read.
 setplot new
 set search = $curplot
-let most_trials = 11
+let most_trials = 10
 let level = vector(most_trials)
 let d = vector(most_trials)
 let d_n = vector(most_trials)
@@ -78,7 +78,7 @@ let low = -16m
 let high = 16m
 let low_tried = 0
 let high_tried = 0
-let resolution = 0.25m
+let resolution = 0.5m
 let step = 2m
 let stop_time = fall + period + half - 1u
 let threshold = vsup / 2
@@ -88,11 +88,12 @@ let threshold = vsup / 2
 * record, so the measure fails instead of clipping at an end. The first trial is at zero. While the
 * bracket is wider than two steps, the next trial lies one 2 mV step out from its tried end, so a
 * threshold within 2 mV of zero (about one sigma) is bracketed to 2 mV in two trials; after that
-* the bracket is halved. Every level stays on the 0.25 mV grid of a bisection between the ends, so
-* the result is the bisection's: 5 trials within 2 mV of zero, one more for each further 2 mV, and
-* 11 at most, against 7 for plain bisection and about 5.3 on average for a sigma of 1.8 mV. A 10 us
+* the bracket is halved. Every level stays on the 0.5 mV grid of a bisection between the ends, so
+* the result is the bisection's: 4 trials within 2 mV of zero, one more for each further 2 mV, and
+* 10 at most, against 6 for plain bisection and about 4.3 on average for a sigma of 1.8 mV. A 10 us
 * maximum step between the clock edges, where the input is still, cuts the run time by about a
-* tenth.
+* tenth. The 0.5 mV bracket reads each offset within 0.25 mV, which adds 0.14 mV rms in
+* quadrature to a sigma of 1.65 mV (0.4%); a 0.25 mV bracket took a fifth more trials.
 let k = 0
 let next_level = 0
 while high - low > resolution * 1.001

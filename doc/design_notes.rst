@@ -860,3 +860,27 @@ Stalls on the mode nets
    to vss, and the most that a mode change could push through them is 30 fC against a 930 pC
    pulse. layout/reduce_netlist.py now does the second, for flat, flat_n and flat_b, and the
    benches keep the pin's 10 kOhm driver with no added load.
+
+CI over 30 minutes with the flat mode
+   With the stalls gone, the clean-clone CI run took 1832 s and 221.8 core-minutes, and every
+   configuration signed off. By bench, in minutes of run time: loop 78.8 over five runs (15 to 17
+   minutes each), agreement 47.6 over three, comparator_offset 43.5 over 120 samples, loop_full
+   8.0, dac_ripple 7.3, loop_powerup 6.1, model 5.6 over five runs, quantizer_hold 5.2 and
+   dac_pulse 4.8 over 192 runs. Nine loop-type runs of about 16 minutes on eight cores leave one
+   to run on alone: the loop at Vref 0.7 V started at 782 s. On the first 12 ms of the tt loop,
+   four decks side by side, the core without the flat mode took 80.9 s of analysis, the present
+   core 93.3 s, the present core with its rsil runs as ideal resistors 85.0 s, and with the mode
+   inverters as ideal sources 94.1 s: the 40 rsil devices cost about 9%, the mode logic nothing.
+
+   reltol=3e-4 in the loop decks, tried again on this netlist (0.54 of the time over the first
+   12 ms at tt with the same 13 bits), stalled six of the thirteen loop-type runs of the next CI
+   run between 2.56 ms and 28.9 ms, as in Loop decks at reltol 3e-4 above, and that run was
+   stopped. With reltol=2e-4, the first 40 ms of the eight long loop decks stalled two (the loop
+   and the agreement loop at slow_cold, at 38.2 ms and 29.4 ms), and with reltol=3e-4 and a 1 pF
+   load on the flat pin, four of eight stalled within 7.5 ms. The loop decks keep reltol=1e-4.
+
+   The offset search now brackets each threshold to 0.5 mV in place of 0.25 mV, one trial fewer
+   a sample (about 4.3 in place of 5.3 for a sigma of 1.8 mV). Each offset reads within 0.25 mV,
+   which adds 0.14 mV rms in quadrature to a sigma of 1.65 mV, 0.4%. A check at tt with four
+   samples ran (``signoff sim`` of comparator_offset, 2026-12-25). The flat-mode loop rows and
+   the Vref 0.7 V loop rows now stand first among the project's rows.

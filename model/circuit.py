@@ -20,7 +20,7 @@ PARAMETER = re.compile(r"^\.param\s", re.IGNORECASE)
 END = re.compile(r"^\.end\s*$", re.IGNORECASE)
 FAILED_RUN = ("simulation(s) aborted", "Timestep too small", "Error on line", "interrupted due to error",
               "Unable to find definition")
-OFFSET_RESOLUTION = 0.25e-3
+OFFSET_RESOLUTION = 0.5e-3
 DECISION_ADDED_F = 2e-15
 DECISION_AFTER_S = 2e-6
 
