@@ -10,11 +10,13 @@ electrode is below Vref, the DAC sources a 2 uA pulse into it for the clk-high h
 period. In lock the average DAC current equals the Faradaic current Iin, so the density of ones
 in the bitstream is Iin / (Q fs), where Q is the charge of one pulse (about 0.94 nC at tt) and
 Q fs is the full scale (about 0.96 uA at tt; both from the extracted DAC core's simulated pulse,
-in the ripple bench and the model bench of the CI run of 2026-12-24 that took 1243 s). A sinc2 decimator on the 1.2 V supply turns the
+in the ripple bench and the model bench of the CI run of 2026-12-25 that took 1740 s). A sinc2 decimator on the 1.2 V supply turns the
 bitstream into a 19-bit word at 2 Hz.
 
 The DAC is a self-biased weak-inversion PTAT current source that is switched fully off between
-pulses and restarts from zero through its start-up device at every pulse. Cascodes in the core
+pulses and restarts from zero through its start-up device at every pulse. A static pin, flat,
+swaps its rppd resistor for an rsil string, which makes the conversion gain nearly flat in
+temperature (see Gain modes). Cascodes in the core
 and in the output keep the pulse charge independent of the 3.3 V rail, and return-to-zero gating
 makes every pulse the same whatever the previous bit was. Every analog block and the hv logic
 use sg13_hv devices.
@@ -70,6 +72,11 @@ Ports
      - inout
      - about vref
      - DAC output and comparator input
+   * - flat
+     - input
+     - vdd, static
+     - gain mode: low or open, PTAT mode (rppd string); high, flat mode (rsil string); see Gain
+       modes
    * - bit_logic
      - output
      - vdd_logic
@@ -144,7 +151,7 @@ parked clock never holds it on.
 
 The full scale follows the corner's own pulse charge. It is about 0.80 uA at the slow corner
 (ss, 3.0 V, 0 C) and 1.21 uA at the fast corner (ff, 3.6 V, 70 C), from the extracted core's
-pulse in the model bench of the CI run of 2026-12-24 that took 1243 s, so you calibrate the
+pulse in the model bench of the CI run of 2026-12-25 that took 1740 s, so you calibrate the
 conversion gain once per part, for example with a known current.
 
 The decimator samples bit_logic at each rising edge of clk_logic. It integrates twice and
@@ -160,8 +167,9 @@ Vref from 0.7 V to 1.0 V
 You can set Vref anywhere from 0.7 V to 1.0 V with no change to the circuit. The solution follows
 Vref, and the loop holds the electrode at it. At 0.7 V the comparator's PMOS input pair and the
 DAC's output cascode have 0.3 V more headroom than at 1.0 V, so the conversion gain, the offset
-and the noise stay where they are. The table gives the rows at both ends. Figures at tt come from
-the CI run of 2026-12-24 that took 1243 s. The loop and model figures at slow_cold and fast_hot at
+and the noise stay where they are. The table gives the rows at both ends. Figures at 1.0 V and at
+tt come from the CI run of 2026-12-25 that took 1740 s; the comparator offset at slow_cold and
+fast_hot is the row that carries the specification's tt row to both extremes, at 1.0 V. The loop and model figures at slow_cold and fast_hot at
 0.7 V come from ``make vref-low`` (doc/vref_low.rst), since CI runs them at tt alone. Every bench
 prints the Vref that it ran at, read from a node, and the model prints the electrode voltage of
 its own pulse record, so a 0.7 V figure cannot silently be a 1.0 V one.
@@ -179,19 +187,19 @@ its own pulse record, so a 0.7 V figure cannot silently be a 1.0 V one.
      - fast_hot, 0.7 V
    * - Pulse current, uA
      - 1.4 to 2.6
-     - 1.929
-     - 1.929
-     - 1.602
-     - 1.602
-     - 2.435
-     - 2.435
+     - 1.925
+     - 1.925
+     - 1.598
+     - 1.598
+     - 2.428
+     - 2.428
    * - Comparator offset sigma, 30 samples, mV
      - < 5
-     - 1.65
+     - 1.64
      - 1.69
+     - 1.51
      -
-     -
-     -
+     - 1.80
      -
    * - Comparator noise at 1 Hz, uV/sqrt(Hz)
      - <= 15
@@ -203,12 +211,12 @@ its own pulse record, so a 0.7 V figure cannot silently be a 1.0 V one.
      - 8.40
    * - Electrode error over 128 cycles, mV
      - <= 10
-     - 2.52
+     - 2.55
      - 2.66
-     - 1.90
-     - 2.02
-     - 3.17
-     - 3.17
+     - 1.91
+     - 1.95
+     - 3.12
+     - 3.12
    * - Bitstream density at 0.3 uA
      - 0.255 to 0.345 at tt
      - 0.3125
@@ -219,20 +227,197 @@ its own pulse record, so a 0.7 V figure cannot silently be a 1.0 V one.
      - 0.250
    * - Model SNDR, DAC noise, dB
      - >= 58
-     - 66.54
-     - 66.73
-     - 66.63
-     - 66.63
-     - 67.60
-     - 67.60
+     - 66.58
+     - 66.58
+     - 66.70
+     - 66.70
+     - 66.99
+     - 66.99
    * - Model SNDR with the comparator's noise, dB
      - >= 58
-     - 63.78
-     - 63.84
-     - 63.58
-     - 63.54
-     - 64.52
-     - 64.85
+     - 64.11
+     - 64.12
+     - 63.17
+     - 63.00
+     - 65.01
+     - 65.22
+
+Gain modes: PTAT and temperature-flat
+-------------------------------------
+
+The static pin ``flat`` (vdd level) chooses the resistor under the core's pair, and with it how
+the conversion gain moves with temperature.
+
+- flat low: the rppd string, and the PTAT current that the specification names. The pulse charge
+  rises about 3,080 ppm/K, so a reading drifts 0.3%/K unless you calibrate it against
+  temperature. Every row of the specification is judged in this mode.
+- flat high: an rsil string of 40 runs. The voltage across R is Ut ln 8, which rises about
+  3,330 ppm/K at 300 K, and rsil rises about 3,100 ppm/K, so the current is nearly flat. The
+  pulse charge's box TC over 0, 27 and 70 C is 36, 7 and 69 ppm/K at the tt, slow_cold and
+  fast_hot process and supply (extracted core), against about 3,080 ppm/K in PTAT mode.
+- flat open: a weak half-latch pull-down holds an open pin low, so an open pin reads PTAT mode.
+  The pin's inverter switches at 0.60 to 0.66 vdd, so a pin held near half the supply through a
+  high resistance also reads PTAT mode; drive the pin to vdd, or above 0.66 vdd, for flat mode.
+
+The flatness is a simulated nominal. The kit gives rsil one temperature coefficient at every
+corner and moves only its sheet resistance, so a part's TC may differ from these figures by what
+the kit does not model. The modes' pulse currents lie within 0.6% of each other at tt, and flat
+mode's full scale follows rsil's sheet resistance rather than rppd's, so you calibrate the gain
+once in the mode that you use.
+
+The switches that pick the strings are static, so a change of ``flat`` changes R at once, inside
+a pulse if one is on, and a slow edge holds both switches partly on while it passes. Change the
+mode with reset_n low, or discard the next two decimator words: a change in the middle of a frame
+mixes two gains in one word. At fast_hot, where the modes differ by 8%, a pulse in which the
+pin rises or falls over 100 us carries a charge between the two modes' charges and under 1.1
+times PTAT mode's (rows ``mode_change_*``).
+
+Every flat-mode bench prints v(r_ptat) - v(r_flat), the voltage between the two strings' low
+ends while a pulse runs: about +57 mV at tt in flat mode, where the unused rppd string's low end
+rises to the pair's source, and about -57 mV in PTAT mode. A row beside each flat-mode row holds
+it, and the model prints the mode of its own pulse record, so a flat-mode figure cannot silently
+be a PTAT-mode one.
+
+The table gives the rows in both modes. Figures come from the CI run of 2026-12-25 that took
+1740 s, and the flat mode's loop and model figures at slow_cold and fast_hot from ``make
+flat-loop`` (doc/flat_loop.rst), since CI runs them at tt alone. There the loop at slow_cold
+stopped at 8.91 ms with ngspice's 'timestep too small' at a rising clk edge, the numerical stall
+that the design notes follow through the loop benches, so it gave no figure; its model rows were
+met. With the pin on 100 MOhm from
+vdd/2 the core reads PTAT mode at every corner (-57.4, -52.1 and -65.7 mV, 1.925, 1.598 and
+2.428 uA), and the whole loop's supply current at tt is 1.802 uA, as with the pin driven low
+(``make flat-open``, doc/flat_open.rst).
+
+.. list-table:: Rows in both modes, extracted blocks and the model
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt, PTAT
+     - tt, flat
+     - slow_cold, PTAT
+     - slow_cold, flat
+     - fast_hot, PTAT
+     - fast_hot, flat
+   * - Pulse current, uA
+     - 1.4 to 2.6
+     - 1.925
+     - 1.913
+     - 1.598
+     - 1.672
+     - 2.428
+     - 2.232
+   * - Pulse current, 30 mismatch samples, uA
+     - every sample 1.4 to 2.6
+     - 1.876 to 1.962
+     - 1.873 to 1.949
+     - 1.555 to 1.632
+     - 1.634 to 1.706
+     - 2.372 to 2.469
+     - 2.191 to 2.269
+   * - Pulse charge shift, 3.0 V to 3.6 V, %
+     - < 1
+     - 0.104
+     - 0.104
+     - 0.139
+     - 0.141
+     - 0.089
+     - 0.088
+   * - Pulse charge shift, 100 mV 1 MHz ripple, %
+     - < 1
+     - 0.0059
+     - 0.0060
+     - 0.0109
+     - 0.0108
+     - 0.0054
+     - 0.0056
+   * - Settling to 1% after enable, us
+     - <= 20
+     - 5.54
+     - 5.60
+     - 6.58
+     - 6.54
+     - 4.84
+     - 5.05
+   * - Enable overshoot, %
+     - <= 10
+     - 0.13
+     - 0.22
+     - 0.22
+     - 0.13
+     - 0.15
+     - 0.16
+   * - Current error after a supply ramp, %
+     - <= 1
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - DAC output noise at 1 Hz, pA/sqrt(Hz)
+     - <= 150
+     - 77.6
+     - 77.1
+     - 68.7
+     - 71.5
+     - 90.7
+     - 83.8
+   * - Box TC of the pulse charge over 0, 27 and 70 C, ppm/K
+     - flat mode within -150 to +150
+     - +3,083
+     - +36
+     - +3,093
+     - +7
+     - +3,075
+     - +69
+   * - Mode read-back v(r_ptat) - v(r_flat), mV
+     - PTAT <= -30, flat >= 30
+     - -57.4
+     - +57.3
+     - -52.1
+     - +52.3
+     - -65.7
+     - +65.4
+   * - Bitstream density at 0.3 uA
+     - 0.255 to 0.345 at tt
+     - 0.3125
+     - 0.3125
+     - 0.383
+     - stalled
+     - 0.250
+     - 0.266
+   * - Electrode error over 128 cycles, mV
+     - <= 10
+     - 2.55
+     - 2.49
+     - 1.91
+     - stalled
+     - 3.12
+     - 3.24
+   * - Model SNDR, DAC noise, dB
+     - >= 58
+     - 66.58
+     - 66.87
+     - 66.70
+     - 66.91
+     - 66.99
+     - 67.15
+   * - Model SNDR with the comparator's noise, dB
+     - >= 58
+     - 64.11
+     - 64.16
+     - 63.17
+     - 63.39
+     - 65.01
+     - 64.57
+
+.. figure:: gain_drift.png
+
+   Pulse current against temperature at the three corners' process and supply, in PTAT mode
+   (solid) and flat mode (dashed), extracted core, from the temperature bench (``python
+   doc/plots.py gain_drift``, which ``make plots`` also runs, 2026-12-25). The legend on the right
+   gives the pulse current's slope from 0 to 70 C; the rows hold the box TC of the pulse charge.
 
 Performance
 -----------
@@ -240,8 +425,11 @@ Performance
 The table holds every row of the specification and the project's own rows. Figures marked
 "extracted" simulate the drawn blocks with their extracted capacitances. In the whole-loop and
 block benches each block is Magic's extraction with the shorted dummies dropped and the parallel
-fingers merged, which gives the same circuit in fewer devices, and each block's own configuration
-simulates Magic's netlist as it is. The wire loads between the blocks are still estimates, since
+fingers merged, which gives the same circuit in fewer devices. Each resistor run's body, which the
+extraction leaves as a net that touches no device, is folded onto the run's two terminals, and in
+the DAC core the couplings of the static mode nets (flat, flat_n, flat_b) go to vss; both keep the
+loop benches' solver quick and free of stalls, and the design notes give their sizes. Each block's
+own configuration simulates Magic's netlist as it is. The wire loads between the blocks are still estimates, since
 the top level is not drawn. "model" figures come from the Python loop model of the modulator,
 fed at each corner with the pulse, the .noise spectra, the comparator offset and the decision
 noise simulated at that corner. Every noise figure is a .noise estimate of the continuously
@@ -313,10 +501,10 @@ Drift and noise of a reading
 
 A still input current should give a still reading. The table lists what moves it, each in its
 own unit and in pA at the input, at tt unless it says otherwise. Figures come from the CI run of
-2026-12-24 that took 1243 s. The model figures are for a still 0.3 uA input over 1000 s of 2 Hz
+2026-12-25 that took 1740 s. The model figures are for a still 0.3 uA input over 1000 s of 2 Hz
 readings, averaged over 16 noise seeds, with the DAC's and the comparator's .noise from 1 mHz and
-the decision noise, all simulated on the extracted blocks at the corner. Full scale is 0.960 uA
-at tt.
+the decision noise, all simulated on the extracted blocks at the corner. Full scale is 0.958 uA
+at tt in PTAT mode and 0.952 uA in flat mode.
 
 .. list-table::
    :header-rows: 1
@@ -326,37 +514,43 @@ at tt.
      - Own unit
      - At the input
      - Run and source
-   * - Conversion gain, box TC of the pulse charge over 0, 27 and 70 C
-     - +3,091 ppm/K at tt, +3,102 at slow_cold, +3,082 at fast_hot process and supply
-     - -927 pA/K at a 0.3 uA reading, -2,970 pA/K at full scale
+   * - Conversion gain, box TC of the pulse charge over 0, 27 and 70 C, PTAT mode
+     - +3,083 ppm/K at tt, +3,093 at slow_cold, +3,075 at fast_hot process and supply
+     - -925 pA/K at a 0.3 uA reading, -2,950 pA/K at full scale
      - ``dac_tc``, extracted core
+   * - Conversion gain, box TC of the pulse charge over 0, 27 and 70 C, flat mode (a simulated
+       nominal)
+     - 36 ppm/K at tt, 7 at slow_cold, 69 at fast_hot process and supply
+     - 11 pA/K at a 0.3 uA reading, 34 pA/K at full scale
+     - ``dac_tc`` at flat = 1, extracted core
    * - Leakage at ff and 70 C, DAC held off, comparator clocked, gshunt = 0
      - -3.11 pA at Vref 1.0 V, -5.43 pA at 0.7 V (2.6 and 4.5 ppm of the 1.21 uA full scale there)
      - the same
      - ``leakage``, extracted blocks
    * - Allan deviation at tau 1 s, 10 s and 100 s, Vref 1.0 V
-     - 52, 34.5 and 36 ppm of full scale
-     - 50.2, 33.1 and 34.8 pA
+     - 52, 34 and 36 ppm of full scale
+     - 49.5, 32.7 and 34.9 pA
      - ``model``
    * - Allan deviation at tau 1 s, 10 s and 100 s, Vref 0.7 V
-     - 52, 33.7 and 36 ppm of full scale
-     - 50.2, 32.4 and 34.6 pA
+     - 52, 34 and 37 ppm of full scale
+     - 49.8, 32.8 and 35.1 pA
      - ``model``
    * - Allan deviation at tau 100 s with the white noise alone, Vref 1.0 V and 0.7 V
-     - 4.5 and 5.0 ppm of full scale
-     - 4.3 and 4.8 pA
+     - 4.5 ppm of full scale at both
+     - 4.35 and 4.33 pA
      - ``model``
    * - Noise of a reading from 1 mHz to 1 Hz, rms, Vref 1.0 V and 0.7 V
-     - 102 ppm of full scale at both
-     - 98.3 and 98.1 pA
+     - 103 ppm of full scale at both
+     - 98.2 and 98.6 pA
      - ``model``
    * - Comparator offset, 30 samples, untrimmed
-     - sigma 1.65 mV at 1.0 V and 1.69 mV at 0.7 V, systematic 0.375 mV
-     - sigma 3.3 nA and 3.4 nA, systematic 0.75 nA
+     - sigma 1.64 mV at 1.0 V and 1.69 mV at 0.7 V, systematic 0.25 mV
+     - sigma 3.3 nA and 3.4 nA, systematic 0.5 nA
      - ``comparator_offset``, extracted comparator
 
-The gain follows the PTAT current, so you calibrate it against temperature, or hold the part at a
-known temperature. A reading's offset is the comparator's offset over the cell's Rct (500 kOhm
+In PTAT mode the gain follows the PTAT current, so you calibrate it against temperature, or hold
+the part at a known temperature; in flat mode it moves by under 0.5% over 0 to 70 C, a simulated
+nominal (see Gain modes). A reading's offset is the comparator's offset over the cell's Rct (500 kOhm
 here), a fixed error of each part that a zero-current calibration removes. Its drift is not
 simulated, because the kit's mismatch terms carry no temperature coefficient, and a simulated
 offset drift would only reweight a fixed mismatch. The leakage is the electrode current of the
@@ -364,19 +558,19 @@ whole IP held idle, in the sign of the measured current, so it adds to a reading
 The configuration's 1 pS shunt from every node to ground alone would read V times 1 pS, so the
 leakage bench runs without it. Below 10 s the Allan deviation falls as white noise does, and above
 it the flicker noise of the DAC and the comparator holds it near 35 pA, about eight times what
-the white noise alone leaves at 100 s. Apart from the leakage and that white part, which is 10%
-higher at 0.7 V, Vref moves none of these figures by more than 3%.
+the white noise alone leaves at 100 s. Apart from the leakage, Vref moves none of these figures by
+more than 1%.
 
 .. figure:: allan_deviation.png
 
    Allan deviation of the 2 Hz readings at tt against tau, model fed with the extracted blocks'
-   .noise, at Vref 1.0 V and 0.7 V (``make plots``, 2026-12-24).
+   .noise, at Vref 1.0 V and 0.7 V (``make plots``, 2026-12-25).
 
 Curves
 ------
 
 The curves are generated by doc/plots.py (``make plots``), which runs the benches and the model
-itself.
+itself; the curves below come from its run of 2026-12-25 on the extracted blocks, in PTAT mode.
 
 .. figure:: pulse_enable.png
 
@@ -409,7 +603,8 @@ Layout
 Every analog block is drawn by its own script in layout/ from the kit's PCells. The DAC core's
 1:8 pair is a common-centroid array with dummies and a guard ring, with no Metal4 over any unit's
 gate, the PMOS mirror and output devices share one interdigitated row with end dummies, and the
-five resistor runs lie between two dummy runs. The comparator's input pair is two rows of four
+five resistor runs lie between two dummy runs. The flat mode's 40 rsil runs of 110 um stand in a
+column of their own between two dummy runs, and each string's switch sits beside its low end. The comparator's input pair is two rows of four
 fingers a side in ABBA/BAAB order with end dummies, and its latch, regeneration pair and reset
 switches are mirror images about the pair's axis, so the wiring of drain_p and drain_n, and of
 out_p and out_n, matches within 0.1 fF. The retimer and the down-shifter are rows of PMOS over
@@ -442,5 +637,8 @@ Limitations
   analog blocks.
 - The comparator's offset drift is not simulated, since the kit's mismatch terms carry no
   temperature coefficient.
-- The conversion gain is untrimmed. It lies about 17% below its typical value at the slow corner
-  and 26% above it at the fast corner, as the PTAT current does.
+- The conversion gain is untrimmed. In PTAT mode it lies about 17% below its typical value at the
+  slow corner and 26% above it at the fast corner, as the PTAT current does; in flat mode about
+  13% below and 17% above.
+- Flat mode's low temperature coefficient is a simulated nominal: the kit gives rsil one TC at
+  every corner.

@@ -884,3 +884,20 @@ CI over 30 minutes with the flat mode
    which adds 0.14 mV rms in quadrature to a sigma of 1.65 mV, 0.4%. A check at tt with four
    samples ran (``signoff sim`` of comparator_offset, 2026-12-25). The flat-mode loop rows and
    the Vref 0.7 V loop rows now stand first among the project's rows.
+
+   The next clean-clone run, with these changes, took 1740 s and 183.4 core-minutes, every
+   configuration signed off and no loop run stalled (2026-12-25). Its runs took about as long as
+   before, each bench's run time summed: loop 77.1 minutes, agreement 48.8, comparator_offset
+   36.6 (43.5 before), loop_full 9.1. The CPU time that ``.ci/run`` prints moved by more than the
+   runs did (221.8 against 183.4 core-minutes for run times summing to about 215 and 205
+   minutes), so the 17 core-minutes left under the 200 core-minute budget are not a safe margin:
+   the run before read 221.8 for nearly the same work.
+   The flat-mode loop started at 587 s and the Vref 0.7 V loop at 813 s, and ended at 1406 s and
+   1562 s.
+
+Stall in the flat-mode loop at slow_cold
+   ``make flat-loop`` on 2026-12-25 stopped the flat-mode loop at slow_cold at 8.91 ms, the first
+   step of rising clk edge 9, with 'timestep too small' and 'trouble with node "clk"', the same
+   kind of stall as in the notes above; the loop at fast_hot and both model runs went through.
+   The record keeps the stopped run as it is (doc/flat_loop.rst), and the thirteen loop-type runs
+   of the last two clean-clone CI runs went through with the same netlist and options.

@@ -236,7 +236,9 @@ specification was eased. The last column names the bench or row that now covers 
        fast_hot as ``make flat-loop``, recorded in doc/flat_loop.rst; the mode change as a short
        DAC bench, ``dac_toggle``.
      - CI's printed time for each configuration and the CPU time of its child processes (README,
-       Running it).
+       Running it): 1740 s and 183.4 core-minutes on a clean clone on 2026-12-25, after a run of
+       1832 s and 221.8 core-minutes with the offset search's finer bracket (design notes, CI over
+       30 minutes with the flat mode).
    * - R22
      - The modes differ by 0.6% at tt: a deck that never routes ``flat``, or a command bench that
        writes its default after the corner's value, passes every flat-mode row but the TC while
@@ -263,8 +265,9 @@ specification was eased. The last column names the bench or row that now covers 
        falling with temperature (``signoff sim`` of dac_tc on the schematic core, flat = 1,
        2026-12-24), so the rppd centring segment was not needed. The flatness is a simulated
        nominal, since the kit gives rsil one TC at every corner.
-     - Row ``flat_gain_temperature_coefficient`` (``dac_tc``, every corner, extracted core: 36.1,
-       7.2 and 69.2 ppm/K in the working runs) and the planted fault ``swapped_mode_select``.
+     - Row ``flat_gain_temperature_coefficient`` (``dac_tc``, every corner, extracted core: 36.3,
+       6.9 and 69.3 ppm/K in the CI run of 2026-12-25 that took 1740 s) and the planted fault
+       ``swapped_mode_select``.
    * - R24
      - The switches are static, so a toggle changes R inside a pulse, not at the next one, and a
        slow edge holds both on; a toggle between pulses at tt, where the modes differ by 0.6%,

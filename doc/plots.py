@@ -187,8 +187,13 @@ def transfer_error_pct(fractions, ones, count):
 
 # Runs
 
-def simulate(bench, out, corners, samples=None, cores=2, at=None):
-    """Run a bench with signoff into build/plots/out and return its runs' folder."""
+def simulate(bench, out, corners, samples=None, cores=2, at=None, rows_judged=True):
+    """Run a bench with signoff into build/plots/out and return its runs' folder.
+
+    signoff sim exits with 1 when a row misses. With rows_judged=False a run at a condition that
+    some rows do not hold (PTAT mode for the flat-mode rows) may exit with 1; the caller then reads
+    every figure that it draws from the runs' logs, which fails on a missing or garbled log.
+    """
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(cores),
                "--out", f"{OUT}/{out}"]
     if samples is not None:
@@ -201,7 +206,7 @@ def simulate(bench, out, corners, samples=None, cores=2, at=None):
         result = subprocess.run(command, cwd=ROOT)
     except OSError as error:
         raise PlotError(f"cannot run signoff: {error}") from error
-    if result.returncode != 0:
+    if result.returncode != 0 and (rows_judged or result.returncode != 1):
         raise PlotError(f"{bench} run exited with {result.returncode}")
     print(f"plots: {bench} took {time.time() - started:.0f} s", flush=True)
     return os.path.join(ROOT, OUT, out, "spec")
@@ -500,7 +505,8 @@ def main():
         return 1
     try:
         # pulse current against temperature in both modes
-        runs = {condition: simulate("dac_tc", f"tc_{condition.replace('=', '_')}", CORNERS, samples=0, at=condition)
+        runs = {condition: simulate("dac_tc", f"tc_{condition.replace('=', '_')}", CORNERS, samples=0, at=condition,
+                                    rows_judged=False)
                 for _, condition, _ in MODES}
         draw_gain_drift(plt, runs)
         if only:

@@ -37,15 +37,17 @@ SETS = {
         title="Vref at 0.7 V at the extreme corners",
         command="make vref-low",
         intro=("The loop and model rows at 0.7 V hold at every corner. CI runs them at tt only. slow_cold "
-               "and fast_hot would add about 31 core-minutes of CPU (what the make target took) to the 148 "
-               "of the CI run of 2026-12-24, and CI must stay under 200 core-minutes, so that a 2-core "
+               "and fast_hot would add about 31 core-minutes of CPU (what the make target took) to the 183 "
+               "of the CI run of 2026-12-25, and CI must stay under 200 core-minutes, so that a 2-core "
                "machine ends it within two hours, with room for later rows. These runs cover "
                "the two extreme corners with the extracted blocks, and every verdict below is signoff's "
                "own line for both corners, failures included. The density row is not recorded here, "
                "because at 0.3 uA it follows each corner's pulse charge and is judged at tt alone. The "
                "loop run exits with 1 for that reason: --corner carries the density rows to these "
-               "corners, where the density at slow_cold lies above their window."),
-        sims=[("loop", "slow_cold,fast_hot", "vref=0.7"), ("model", "slow_cold,fast_hot", "vref=0.7")],
+               "corners, where the density at slow_cold lies above their window. Each run holds flat at 0 "
+               "(PTAT mode), since the rows at 0.7 V judge that mode, and so the flat-mode read-back rows, "
+               "carried to PTAT mode, miss by design, and the model run exits with 1 for that reason."),
+        sims=[("loop", "slow_cold,fast_hot", "flat=0 vref=0.7"), ("model", "slow_cold,fast_hot", "flat=0 vref=0.7")],
         rows=["loop_electrode_error_vref_low", "loop_vref_low_readback", "model_sndr_vref_low",
               "model_sndr_total_vref_low", "model_vref_low_readback"],
     ),
@@ -60,7 +62,8 @@ SETS = {
                "otherwise carry the 0.7 V rows of tt to these corners too. The density row is not recorded "
                "here, because at 0.3 uA it follows each corner's pulse charge and is judged at tt alone; the "
                "loop run exits with 1 where --corner carries it to a corner whose density lies outside its "
-               "window."),
+               "window. The model run exits with 1 because --at vref=1.0 carries the 0.7 V read-back row to "
+               "1.0 V, where it misses by design."),
         sims=[("loop", "slow_cold,fast_hot", "flat=1 vref=1.0"),
               ("model", "slow_cold,fast_hot", "flat=1 vref=1.0")],
         rows=["flat_loop_electrode_error", "flat_loop_readback", "flat_model_sndr", "flat_model_sndr_total",
@@ -87,8 +90,12 @@ ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<text>.*)$")
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>\w+(?: [\w.]+=\S+)*): (?P<figures>.*)$")
 
 
-def sim_command(bench, corners, conditions, config=CONFIG):
+def sim_command(bench, corners, conditions, config=CONFIG, out=None):
+    """signoff sim of one bench; out, a folder of its own, keeps sims of the same bench that run at
+    the same time (two make targets, say) out of each other's default folder, which each empties."""
     command = ["signoff", "sim", config, bench, "--corner", corners, "--samples", "0"]
+    if out is not None:
+        command += ["--out", out]
     for condition in conditions.split() if conditions else []:
         command += ["--at", condition]
     return command
@@ -116,7 +123,7 @@ def log_name(sim):
 
 def run(sim, folder, config=CONFIG):
     log = os.path.join(folder, log_name(sim))
-    command = sim_command(*sim, config)
+    command = sim_command(*sim, config, out=os.path.relpath(os.path.join(folder, sim[0]), ROOT))
     print(f"recorded_runs: {' '.join(command)}", flush=True)
     started = time.time()
     with open(log, "w") as handle:

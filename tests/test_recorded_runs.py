@@ -60,6 +60,8 @@ class Document(unittest.TestCase):
         self.assertEqual(sim_command("loop", "slow_cold,fast_hot", "vref=0.7"),
                          ["signoff", "sim", "signoff/feedback_dac.toml", "loop", "--corner", "slow_cold,fast_hot",
                           "--samples", "0", "--at", "vref=0.7"])
+        self.assertEqual(sim_command("model", "tt", "flat=1 vref=1.0", out="build/recorded/flat_loop/model")[-6:],
+                         ["--out", "build/recorded/flat_loop/model", "--at", "flat=1", "--at", "vref=1.0"])
 
 
 if __name__ == "__main__":
