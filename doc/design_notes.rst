@@ -893,7 +893,8 @@ CI over 30 minutes with the flat mode
    minutes), so the 17 core-minutes left under the 200 core-minute budget are not a safe margin:
    the run before read 221.8 for nearly the same work.
    The flat-mode loop started at 587 s and the Vref 0.7 V loop at 813 s, and ended at 1406 s and
-   1562 s.
+   1562 s. The next run, on the same sources apart from documents, took 1590 s and 186.5
+   core-minutes, with every row's values the same.
 
 Stall in the flat-mode loop at slow_cold
    ``make flat-loop`` on 2026-12-25 stopped the flat-mode loop at slow_cold at 8.91 ms, the first

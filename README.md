@@ -250,7 +250,9 @@ On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1740 s on 2026-12
 run` of feedback_dac 1672 s: 1584 s for its 81 rows, 85 s for its planted faults, with the other
 configurations beside it), under the 30-minute target. Its child processes took 183.4
 core-minutes of CPU time, which `.ci/run` prints at the end of its log. A machine with 2 cores
-must finish CI within 120 minutes, so that sum must stay under 200 core-minutes. The run before
+must finish CI within 120 minutes, so that sum must stay under 200 core-minutes. The next run, on
+the same sources apart from documents, took 1590 s and 186.5 core-minutes with the same figures in
+every row. The run before
 it, with the offset search bracketing to 0.25 mV, took 1832 s and 221.8 core-minutes, over both
 targets. The whole-loop benches are most of the work, and with the flat mode nine loop runs of
 about 16 minutes share eight cores; see the design notes, CI run time, CI within 200
