@@ -254,9 +254,11 @@ the conversion gain moves with temperature.
 - flat high: an rsil string of 40 runs. The voltage across R is Ut ln 8, which rises about
   3,330 ppm/K at 300 K, and rsil rises about 3,100 ppm/K, so the current is nearly flat. The
   pulse charge's box TC over 0, 27 and 70 C is 36, 7 and 69 ppm/K at the tt, slow_cold and
-  fast_hot process and supply (extracted core), against about 3,080 ppm/K in PTAT mode.
+  fast_hot process and supply (extracted core, CI run of 2026-12-25 that took 1740 s), against
+  about 3,080 ppm/K in PTAT mode.
 - flat open: a weak half-latch pull-down holds an open pin low, so an open pin reads PTAT mode.
-  The pin's inverter switches at 0.60 to 0.66 vdd, so a pin held near half the supply through a
+  The pin's inverter switches at 0.60 to 0.66 vdd over the corners (an ngspice DC sweep of the
+  inverter alone on the schematic, design notes), so a pin held near half the supply through a
   high resistance also reads PTAT mode; drive the pin to vdd, or above 0.66 vdd, for flat mode.
 
 The flatness is a simulated nominal. The kit gives rsil one temperature coefficient at every

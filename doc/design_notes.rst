@@ -902,3 +902,16 @@ Stall in the flat-mode loop at slow_cold
    kind of stall as in the notes above; the loop at fast_hot and both model runs went through.
    The record keeps the stopped run as it is (doc/flat_loop.rst), and the thirteen loop-type runs
    of the last two clean-clone CI runs went through with the same netlist and options.
+
+Two make targets in one folder
+   ``make vref-low`` and ``make flat-loop``, started together, both ran ``signoff sim`` of loop into
+   its default folder, which each run empties first, so one wiped the other's runs. Each recorded
+   run now has a folder of its own, build/recorded/SET/BENCH. The first ``make vref-low`` with the
+   flat pin in the benches also ran every flat-mode row at 0.7 V, because ``--at vref=0.7``
+   crosses with the rows' own ``flat = 1``; its runs now hold flat at 0 as well.
+
+The gain drift plot stopped at signoff's verdict
+   ``python doc/plots.py gain_drift`` runs the temperature bench once at flat = 0 and once at
+   flat = 1, and signoff sim exits with 1 when a row misses, which the flat-mode rows do at flat =
+   0 by design. The plot's runs now accept exit 1 and nothing else, and every figure that it draws
+   is read from the runs' logs, which fails on a missing or garbled log.

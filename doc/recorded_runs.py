@@ -37,7 +37,7 @@ SETS = {
         title="Vref at 0.7 V at the extreme corners",
         command="make vref-low",
         intro=("The loop and model rows at 0.7 V hold at every corner. CI runs them at tt only. slow_cold "
-               "and fast_hot would add about 31 core-minutes of CPU (what the make target took) to the 183 "
+               "and fast_hot would add about 27 core-minutes of CPU (what the make target took) to the 183 "
                "of the CI run of 2026-12-25, and CI must stay under 200 core-minutes, so that a 2-core "
                "machine ends it within two hours, with room for later rows. These runs cover "
                "the two extreme corners with the extracted blocks, and every verdict below is signoff's "
