@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop unit venv layout netlist test signoff clean vref-low flat-loop flat-open
+.PHONY: loop unit venv layout netlist test signoff clean vref-low flat-loop flat-open out-of-range
 
 # numpy for the model and its tests, from the package registry
 venv: $(PYTHON)
@@ -35,6 +35,11 @@ flat-loop: venv netlist
 # CPU budget; signoff's verdict goes into doc/flat_open.rst
 flat-open: venv netlist
 	python3 doc/recorded_runs.py flat_open
+
+# the whole loop at 1.2 uA and -0.2 uA, beyond its range, at tt, which CI leaves out to stay within
+# its CPU budget; signoff's verdicts, failures too, go into doc/out_of_range.rst
+out-of-range: venv netlist
+	python3 doc/recorded_runs.py out_of_range
 
 unit: venv
 	$(PYTHON) tests/run_tests.py

@@ -9,9 +9,10 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = "rtl/decimator.sv"
+# each testbench with the counts that it prints
 TESTBENCHES = (
-    ("decimator_tb", "tb/decimator_tb.sv", "failures"),
-    ("decimator_reset_tb", "tb/decimator_reset_tb.sv", "reset_unknowns"),
+    ("decimator_tb", "tb/decimator_tb.sv", ("failures", "flag_failures")),
+    ("decimator_reset_tb", "tb/decimator_reset_tb.sv", ("reset_unknowns",)),
 )
 MINUTES = 10
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -66,12 +67,12 @@ def simulate(top, source, folder):
 def run_all(folder):
     """Run every testbench and return its figures in order."""
     figures = []
-    for top, source, name in TESTBENCHES:
+    for top, source, names in TESTBENCHES:
         print(f"running {top}", flush=True)
         output = simulate(top, source, folder)
         for line in progress_lines(output):
             print(f"  {line}", flush=True)
-        figures.append((name, read_count(output, name)))
+        figures += [(name, read_count(output, name)) for name in names]
     return figures
 
 

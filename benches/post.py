@@ -9,6 +9,7 @@ from waveform import (  # noqa: E402
     LOOP_SETTLE_CYCLES,
     WaveformError,
     loop_figures,
+    out_of_range_figures,
     quantizer_figures,
     read_wrdata,
     reset_figures,
@@ -25,6 +26,7 @@ RIPPLE_PHASES = (0, 90, 180, 270)
 RETIMER_CYCLES = 24
 RETIMER_IDD_EDGES = (3, 13)
 SHIFTER_CYCLES = 16
+OUT_OF_RANGE_CYCLES = 32
 
 
 def setting(name):
@@ -37,6 +39,11 @@ def setting(name):
 def loop(record):
     return loop_figures(record, setting("SIGNOFF_VDD"), setting("SIGNOFF_VDD_LOGIC"),
                         LOOP_SETTLE_CYCLES * PERIOD, LOOP_CYCLES)
+
+
+def out_of_range(record):
+    return out_of_range_figures(record, setting("SIGNOFF_VDD"), setting("SIGNOFF_VDD_LOGIC"),
+                                LOOP_SETTLE_CYCLES * PERIOD, OUT_OF_RANGE_CYCLES)
 
 
 def quantizer(record):
@@ -71,7 +78,7 @@ def level_down(record):
 
 
 # Each of these reads the record NAME.txt; ripple reads its folder of runs.
-MEASURES = {"loop": loop, "quantizer": quantizer, "offset": offset, "enable": enable,
+MEASURES = {"loop": loop, "out_of_range": out_of_range, "quantizer": quantizer, "offset": offset, "enable": enable,
             "retimer": retimer, "level_down": level_down}
 FOLDER_MEASURES = {"ripple": ripple}
 NAMES = [*MEASURES, *FOLDER_MEASURES]

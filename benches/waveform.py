@@ -148,6 +148,55 @@ def charge_balance(columns, supply, start, cycles, current, rct, cdl):
     return {"pulse_charge": (current * (last - first) + cdl * change + leak) / ones, "pulses": ones}
 
 
+def out_of_range_figures(columns, supply, logic_supply, start, cycles):
+    """The loop beyond its range: density, pulse charge and the electrode's charge balance.
+
+    Over the cycles of loop_figures, the cell's side of the balance, Cdl dV/dt + V/Rct, with V
+    the electrode against the solution, is averaged as Cdl (V(end) - V(start)) / T_w plus the
+    mean of V over Rct. The drive's side is d Q fs - Iin, with d the density of the captured bits,
+    fs the cycles over the window's length and Q the charge that the IP delivered in the window
+    over the ones, so that d Q fs is the delivered charge over the window's length, or zero where
+    no bit is one. Iin, Rct and Cdl are the record's own columns (constant). The error is the
+    difference of the two sides over the drive's side's magnitude.
+    """
+    require(columns, ("time", "clk", "delivered", "input", "rct", "cdl"))
+    figures = loop_figures(columns, supply, logic_supply, start, cycles)
+    time = columns["time"]
+    constants = {}
+    for name in ("input", "rct", "cdl"):
+        values = columns[name]
+        if max(values) != min(values):
+            raise WaveformError(f"column {name} is not constant")
+        constants[name] = values[0]
+    current, rct, cdl = constants["input"], constants["rct"], constants["cdl"]
+    if not rct > 0 or not cdl > 0:
+        raise WaveformError(f"cell needs positive Rct and Cdl, got {rct} and {cdl}")
+
+    rising = [edge for edge in crossings(time, columns["clk"], supply / 2, True) if edge >= start]
+    first, last = rising[0], rising[cycles]
+    window = last - first
+    voltage = [electrode - solution for electrode, solution in zip(columns["electrode"], columns["solution"])]
+    change = sample(time, voltage, last) - sample(time, voltage, first)
+    cell = cdl * change / window + average(time, voltage, first, last) / rct
+
+    ones = round(figures["density"] * cycles)
+    delivered = integral(time, columns["delivered"], first, last)
+    pulse = delivered / ones if ones else 0.0
+    drive = ones * pulse / window - current
+    if drive == 0:
+        raise WaveformError("the drive's side of the balance is zero")
+    figures.update({
+        "pulse_charge_nc": 1e9 * pulse,
+        "cell_side_na": 1e9 * cell,
+        "drive_side_na": 1e9 * drive,
+        "balance_error_pct": 100 * abs(cell - drive) / abs(drive),
+        "electrode_end_mv": 1e3 * sample(time, voltage, last),
+        "electrode_rate_v_s": change / window,
+        "input_ua": 1e6 * current,
+    })
+    return figures
+
+
 def quantizer_figures(columns, supply, start, guard=1e-6, margin=20e-6):
     """Hold, capture and decision errors of the comparator and retimer, and the mean reference.
 

@@ -84,6 +84,23 @@ SETS = {
         rows=["open_flat_supply_current"],
         config="open_pin/open_pin.toml",
     ),
+    "out_of_range": Set(
+        title="The whole loop beyond its range",
+        command="make out-of-range",
+        intro=("The loop holds the electrode only while 0 < Iin < Q fs. These runs take the whole loop at tt "
+               "from lock to 1.2 uA, beyond full scale, and to -0.2 uA, below zero, and count the 32 cycles "
+               "after the 8 that settle it. Each prints the density of the captured bits and the electrode's "
+               "charge balance over the window: the cell's side, Cdl dv/dt + v/Rct with v the electrode "
+               "against the solution node, against the drive's side, d Q fs - Iin with Q the charge that the "
+               "IP delivered in the same run over its pulses. The two must agree within 10%. The runs come "
+               "from out_of_range/out_of_range.toml and took about 6 core-minutes, which CI's CPU budget "
+               "has no room for. signoff marks them 'schematic' because the kit's standard cells behind the "
+               "down-shifter come from their SPICE netlists; the project's four blocks are extracted. Every "
+               "verdict below is signoff's own line, failures included."),
+        sims=[("out_of_range", "tt", "")],
+        rows=["out_of_range_over_density", "out_of_range_under_density", "out_of_range_charge_balance"],
+        config="out_of_range/out_of_range.toml",
+    ),
 }
 
 ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<text>.*)$")

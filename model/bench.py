@@ -9,12 +9,13 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import circuit, noise  # noqa: E402
 from model.figures import figures  # noqa: E402
 from model.modulator import LoopError  # noqa: E402
+from model.out_of_range import RangeError, range_figures  # noqa: E402
 from model.pulse import PulseError  # noqa: E402
 from model.reading import ReadingError, drift_figures  # noqa: E402
 from model.spectrum import SpectrumError  # noqa: E402
 from model.transfer import TransferError  # noqa: E402
 
-FAILURES = (circuit.CircuitError, noise.NoiseError, PulseError, LoopError, ReadingError, SpectrumError,
+FAILURES = (circuit.CircuitError, noise.NoiseError, PulseError, LoopError, RangeError, ReadingError, SpectrumError,
             TransferError, ValueError)
 
 
@@ -40,6 +41,11 @@ def main():
         # drift and noise of 2 Hz readings at a still input
         print(f"model: running the drift records at {corner.name}", flush=True)
         results.update(drift_figures(pulse, offset, dac_noise, threshold_noise,
+                                     decision_noise_v=1e-6 * decision["decision_noise_uv"]))
+
+        # where the range flags rise, and the first unflagged word after an excursion
+        print(f"model: running the out-of-range inputs at {corner.name}", flush=True)
+        results.update(range_figures(pulse, offset, dac_noise, threshold_noise,
                                      decision_noise_v=1e-6 * decision["decision_noise_uv"]))
     except FAILURES as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -78,6 +78,29 @@ def sinc2_words(bits):
     return rising[:-1] + falling[1:]
 
 
+def range_flags(bits):
+    """Over- and under-range flags of the words of sinc2_words, in the same order.
+
+    A word is flagged over range when one of the two frames that it spans or the frame before
+    them holds no zero, and under range when one of them holds no one: after an excursion the
+    loop repays the electrode's lost charge with extra ones (or zeros), which biases the next
+    word. Frames before reset count as neither, so the first settled word looks at its own two
+    frames alone. Bits past the last whole frame are left out.
+    """
+    bits = _bitstream(bits)
+    frames = len(bits) // DECIMATION
+    if frames < 1 + UNSETTLED_WORDS:
+        raise ReadingError(f"{len(bits)} bits hold no settled word of {DECIMATION}")
+    ones = bits[: frames * DECIMATION].reshape(frames, DECIMATION).sum(axis=1)
+
+    def judged(saturated):
+        # word k closes frame k (k from 1) and looks at frames k, k - 1 and k - 2
+        before = np.concatenate(([False], saturated[:-2]))
+        return saturated[1:] | saturated[:-1] | before
+
+    return judged(ones == DECIMATION), judged(ones == 0)
+
+
 def readings(bits, full_scale):
     """Settled readings in amperes, one for each word."""
     if not full_scale > 0:

@@ -12,12 +12,15 @@ module decimator_cosim (
     logic [18:0] word;
     integer      record;
 
+    // the flags are left open: the loop's run stays in range, and its log holds the words
     decimator decimator (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .bit_in(bit_in),
-        .word  (word),
-        .valid (valid)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .bit_in     (bit_in),
+        .word       (word),
+        .valid      (valid),
+        .over_range (),
+        .under_range()
     );
 
     initial record = $fopen("long_run.log", "w");

@@ -8,21 +8,25 @@ module decimator_reset_tb;
     localparam realtime SETTLE = 0.001;
     localparam int FRAME = 512;
     localparam int SEED = 7411;
-    localparam int OUTPUT_BITS = 20;
+    localparam int OUTPUT_BITS = 22;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        bit_in = 1'bx;
     logic [18:0] word;
     logic        valid;
+    logic        over_range;
+    logic        under_range;
     bit          running = 1'b0;
 
     decimator dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .bit_in(bit_in),
-        .word  (word),
-        .valid (valid)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .bit_in     (bit_in),
+        .word       (word),
+        .valid      (valid),
+        .over_range (over_range),
+        .under_range(under_range)
     );
 
     always begin
@@ -44,7 +48,7 @@ module decimator_reset_tb;
         logic [OUTPUT_BITS-1:0] outputs;
 
         count = 0;
-        outputs = {valid, word};
+        outputs = {over_range, under_range, valid, word};
         foreach (outputs[index])
             if ($isunknown(outputs[index])) count++;
         return count;
@@ -58,7 +62,8 @@ module decimator_reset_tb;
         phase_unknowns += count;
         phase_samples++;
         if (count > 0 && phase_unknowns == count)
-            $display("  unknown output %s at %.3f ms: word %b, valid %b", where, $realtime / 1000.0, word, valid);
+            $display("  unknown output %s at %.3f ms: word %b, valid %b, over_range %b, under_range %b",
+                     where, $realtime / 1000.0, word, valid, over_range, under_range);
     endtask
 
     task automatic begin_phase();

@@ -16,23 +16,32 @@ module decimator_tb;
     logic        bit_in = 1'b0;
     logic [18:0] word;
     logic        valid;
+    logic        over_range;
+    logic        under_range;
 
     decimator dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .bit_in(bit_in),
-        .word  (word),
-        .valid (valid)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .bit_in     (bit_in),
+        .word       (word),
+        .valid      (valid),
+        .over_range (over_range),
+        .under_range(under_range)
     );
 
     always #HALF_PERIOD clk = ~clk;
 
-    // Reference model: the last 1023 bits with triangular weights, zeros before reset
-    bit history[TAPS];
+    // Reference model: the last 1023 bits with triangular weights, zeros before reset. The flags
+    // look at the last three whole frames since reset, the two that the word spans and the one
+    // before them: over range when one of them holds no zero, under range when one holds no one.
+    localparam int KEPT = 3 * FRAME;
+    bit history[KEPT];
     int newest;
     int samples;
     int expected_word;
     bit expected_valid;
+    bit expected_over;
+    bit expected_under;
 
     function automatic int weight(int age);
         return age < FRAME ? age + 1 : TAPS - age;
@@ -44,28 +53,52 @@ module decimator_tb;
         samples = 0;
         expected_word = 0;
         expected_valid = 1'b0;
+        expected_over = 1'b0;
+        expected_under = 1'b0;
+    endfunction
+
+    // Ones in whole frame back (0 the newest) of the last three
+    function automatic int frame_ones(int back);
+        int ones;
+
+        ones = 0;
+        for (int age = back * FRAME; age < (back + 1) * FRAME; age++)
+            ones += history[(newest + KEPT - age) % KEPT];
+        return ones;
     endfunction
 
     function automatic void model_sample(bit value);
         int sum;
+        int ones;
 
-        newest = (newest + 1) % TAPS;
+        newest = (newest + 1) % KEPT;
         history[newest] = value;
         samples++;
         expected_valid = 1'b0;
         if (samples % FRAME == 0) begin
             sum = 0;
             for (int age = 0; age < TAPS; age++)
-                sum += weight(age) * history[(newest + TAPS - age) % TAPS];
+                sum += weight(age) * history[(newest + KEPT - age) % KEPT];
             expected_word = sum;
             expected_valid = samples >= 2 * FRAME;
+            expected_over = 1'b0;
+            expected_under = 1'b0;
+            for (int back = 0; back < 3 && (back + 1) * FRAME <= samples; back++) begin
+                ones = frame_ones(back);
+                expected_over |= expected_valid && ones == FRAME;
+                expected_under |= expected_valid && ones == 0;
+            end
         end
     endfunction
 
     // Bookkeeping of the running case
     string case_name;
     int failures = 0;
+    int flag_failures = 0;
     int case_failures;
+    int case_flag_failures;
+    int case_over;
+    int case_under;
     int case_samples;
     int case_words;
     int strobes;
@@ -79,6 +112,14 @@ module decimator_tb;
                      case_name, samples, $realtime / 1000.0, what);
     endtask
 
+    task automatic fail_flag(string what);
+        flag_failures++;
+        case_flag_failures++;
+        if (case_flag_failures <= SHOWN_PER_CASE)
+            $display("  flag mismatch in %s at sample %0d after reset (%.3f ms): %s",
+                     case_name, samples, $realtime / 1000.0, what);
+    endtask
+
     task automatic check_outputs();
         logic [31:0] wide;
 
@@ -87,9 +128,15 @@ module decimator_tb;
             fail($sformatf("word %0d, model %0d", word, expected_word));
         if (valid !== expected_valid)
             fail($sformatf("valid %b, model %b", valid, expected_valid));
+        if (over_range !== expected_over)
+            fail_flag($sformatf("over_range %b, model %b", over_range, expected_over));
+        if (under_range !== expected_under)
+            fail_flag($sformatf("under_range %b, model %b", under_range, expected_under));
         if (valid === 1'b1) begin
             strobes++;
             strobe_at.push_back(samples);
+            case_over += over_range === 1'b1;
+            case_under += under_range === 1'b1;
         end
     endtask
 
@@ -121,6 +168,9 @@ module decimator_tb;
     task automatic begin_case(string name);
         case_name = name;
         case_failures = 0;
+        case_flag_failures = 0;
+        case_over = 0;
+        case_under = 0;
         case_samples = 0;
         case_words = 0;
         strobes = 0;
@@ -129,8 +179,10 @@ module decimator_tb;
     endtask
 
     task automatic end_case();
-        $display("case %s: %0d samples, %0d words, %0d strobes, %0d mismatches",
-                 case_name, case_samples, case_words, strobes, case_failures);
+        $display({"case %s: %0d samples, %0d words, %0d strobes (%0d over range, %0d under range), ",
+                  "%0d mismatches, %0d flag mismatches"},
+                 case_name, case_samples, case_words, strobes, case_over, case_under, case_failures,
+                 case_flag_failures);
     endtask
 
     // Check a word against a known value once its frame has settled
@@ -170,6 +222,33 @@ module decimator_tb;
                 fail($sformatf("strobe %0d at sample %0d, expected %0d", index, strobe_at[index], first + index * FRAME));
     endtask
 
+    // Known answers for the flags: how many of the case's strobed words carry each
+    task automatic expect_flags(int over, int under);
+        if (case_over != over)
+            fail_flag($sformatf("%0d words flagged over range, expected %0d", case_over, over));
+        if (case_under != under)
+            fail_flag($sformatf("%0d words flagged under range, expected %0d", case_under, under));
+    endtask
+
+    // Density 1 - 1/512 (or 1/512): one zero (or one) a frame at the given phase
+    task automatic run_lone(bit lone, int phase, int frames);
+        for (int index = 0; index < frames * FRAME; index++)
+            step(index % FRAME == phase ? lone : !lone);
+    endtask
+
+    // In range as alternating bits, then saturated at level for two frames from the given phase of
+    // frame 4, then in range again from the same phase. The in-range stream holds the level's
+    // opposite at every odd sample, phase 511 among them, so the frames that the step cuts are
+    // never saturated and only the whole frames between hold no opposite bit.
+    task automatic run_excursion(bit level, int phase);
+        for (int index = 0; index < 10 * FRAME; index++) begin
+            if (index >= 4 * FRAME + phase && index < 6 * FRAME + phase)
+                step(level);
+            else
+                step(index % 2 == 0 ? level : !level);
+        end
+    endtask
+
     int seed;
 
     function automatic bit random_bit();
@@ -186,6 +265,7 @@ module decimator_tb;
             if (word !== 19'd0) fail($sformatf("word %0d, expected 0", word));
         end
         expect_strobes(2 * FRAME, 3);
+        expect_flags(0, 3);
         end_case();
 
         // all ones, the largest word
@@ -197,6 +277,7 @@ module decimator_tb;
             expect_near(FULL_SCALE, 0, "full-scale");
         end
         expect_strobes(2 * FRAME, 4);
+        expect_flags(4, 0);
         end_case();
 
         // constant density of 0.3
@@ -204,6 +285,84 @@ module decimator_tb;
         accumulator = 0;
         run_density(300, 6 * FRAME);
         expect_strobes(2 * FRAME, 5);
+        expect_flags(0, 0);
+        end_case();
+
+        // one zero (or one) a frame, at the first and at the last phase: never flagged
+        begin_case("lone_zero_phase_0");
+        run_lone(1'b0, 0, 6);
+        expect_strobes(2 * FRAME, 5);
+        expect_flags(0, 0);
+        end_case();
+
+        begin_case("lone_zero_phase_511");
+        run_lone(1'b0, FRAME - 1, 6);
+        expect_strobes(2 * FRAME, 5);
+        expect_flags(0, 0);
+        end_case();
+
+        begin_case("lone_one_phase_0");
+        run_lone(1'b1, 0, 6);
+        expect_strobes(2 * FRAME, 5);
+        expect_flags(0, 0);
+        end_case();
+
+        begin_case("lone_one_phase_511");
+        run_lone(1'b1, FRAME - 1, 6);
+        expect_strobes(2 * FRAME, 5);
+        expect_flags(0, 0);
+        end_case();
+
+        // steps into and out of range at phases 0, 256 and 511 of a frame: from phase 0 frames 4
+        // and 5 are saturated and words 4 to 7 flagged; from 256 or 511 frame 5 alone and words 5 to 7
+        begin_case("over_from_phase_0");
+        run_excursion(1'b1, 0);
+        expect_strobes(2 * FRAME, 9);
+        expect_flags(4, 0);
+        end_case();
+
+        begin_case("over_from_phase_256");
+        run_excursion(1'b1, FRAME / 2);
+        expect_strobes(2 * FRAME, 9);
+        expect_flags(3, 0);
+        end_case();
+
+        begin_case("over_from_phase_511");
+        run_excursion(1'b1, FRAME - 1);
+        expect_strobes(2 * FRAME, 9);
+        expect_flags(3, 0);
+        end_case();
+
+        begin_case("under_from_phase_0");
+        run_excursion(1'b0, 0);
+        expect_strobes(2 * FRAME, 9);
+        expect_flags(0, 4);
+        end_case();
+
+        begin_case("under_from_phase_256");
+        run_excursion(1'b0, FRAME / 2);
+        expect_strobes(2 * FRAME, 9);
+        expect_flags(0, 3);
+        end_case();
+
+        begin_case("under_from_phase_511");
+        run_excursion(1'b0, FRAME - 1);
+        expect_strobes(2 * FRAME, 9);
+        expect_flags(0, 3);
+        end_case();
+
+        // reset inside an out-of-range stretch: the one word ahead of it is flagged; after it no
+        // flag until the first word, then frames 0 to 2 saturated flag words 1 to 4, and words 5
+        // and 6 are clear, so five flagged words in all
+        begin_case("reset_out_of_range");
+        repeat (2 * FRAME + 300) step(1'b1);
+        if (over_range !== 1'b1) fail_flag("no over-range flag ahead of the reset");
+        apply_reset(2);
+        if (over_range !== 1'b0) fail_flag("over-range flag held through reset");
+        repeat (3 * FRAME) step(1'b1);
+        for (int index = 0; index < 4 * FRAME; index++) step(index % 2 == 0);
+        expect_strobes(2 * FRAME, 6);
+        expect_flags(5, 0);
         end_case();
 
         // density step from 0.2 to 0.7 in the middle of a frame
@@ -254,6 +413,7 @@ module decimator_tb;
         end_case();
 
         $display("failures = %0d", failures);
+        $display("flag_failures = %0d", flag_failures);
         $finish(0);
     end
 

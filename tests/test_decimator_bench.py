@@ -25,6 +25,16 @@ class ReadCount(unittest.TestCase):
     def test_nonzero_count(self):
         self.assertEqual(read_count(case("decimator_fault_output.txt"), "failures"), 22859)
 
+    def test_flag_count_of_a_planted_fault(self):
+        # output of tb/decimator_tb.sv on rtl/decimator.sv with tests/faults/flag_frame_before.patch
+        text = case("decimator_flag_fault_output.txt")
+        self.assertEqual(read_count(text, "flag_failures"), 2052)
+        self.assertEqual(read_count(text, "failures"), 0)
+
+    def test_missing_flag_count_fails(self):
+        with self.assertRaises(BenchError):
+            read_count(case("decimator_fault_output.txt"), "flag_failures")
+
     def test_counts_in_both_orders(self):
         text = "failures = 3\nreset_unknowns = 40\n"
         self.assertEqual(read_count(text, "failures"), 3)
@@ -77,6 +87,12 @@ class RunTool(unittest.TestCase):
     def test_output_returned(self):
         output = decimator_bench.run_tool([sys.executable, "-c", "print('failures = 2')"], "a run")
         self.assertEqual(read_count(output, "failures"), 2)
+
+    def test_run_all_needs_every_count(self):
+        output = "case all_zeros: 2048 samples\nfailures = 0\nreset_unknowns = 0\n"
+        with mock.patch.object(decimator_bench, "simulate", return_value=output), \
+                contextlib.redirect_stdout(io.StringIO()), self.assertRaises(BenchError):
+            decimator_bench.run_all("unused")
 
     def test_main_fails_without_simulator(self):
         with mock.patch("shutil.which", return_value=None), mock.patch.dict(os.environ, {"SIGNOFF_DIR": ""}), \

@@ -12,8 +12,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, ".."))
 from model.noise import Psd  # noqa: E402
 from model.pulse import exponential_pulse  # noqa: E402
-from model.reading import (ReadingError, allan_deviation, band_rms, drift_figures, input_noise, readings,  # noqa: E402
-                           sinc2_words)
+from model.reading import (ReadingError, allan_deviation, band_rms, drift_figures, input_noise,  # noqa: E402
+                           range_flags, readings, sinc2_words)
 
 FS_HZ = 1024
 LEVEL = 1.93e-6
@@ -117,6 +117,50 @@ class Sinc2Words(unittest.TestCase):
         for bits in ([], np.ones(1023), np.full(2048, 2), np.full(2048, np.nan), np.ones((2, 2048))):
             with self.assertRaises(ReadingError):
                 sinc2_words(bits)
+
+
+class RangeFlags(unittest.TestCase):
+    @staticmethod
+    def excursion(level, start, length, frames=10):
+        """Alternating bits with the level's opposite at every odd sample, and level from start on."""
+        bits = np.tile([level, 1 - level], frames * 256).astype(np.int8)
+        bits[start : start + length] = level
+        return bits
+
+    def test_saturated_frames_flag_three_words(self):
+        print("frames 4 and 5 of ones flag words 4 to 7 (indices 3 to 6); frame 5 alone flags words 5 to 7")
+        over, under = range_flags(self.excursion(1, 4 * 512, 1024))
+        self.assertEqual(list(np.nonzero(over)[0]), [3, 4, 5, 6])
+        self.assertFalse(under.any())
+        for start in (4 * 512 + 256, 4 * 512 + 511):
+            over, under = range_flags(self.excursion(1, start, 1024))
+            self.assertEqual(list(np.nonzero(over)[0]), [4, 5, 6])
+        over, under = range_flags(self.excursion(0, 4 * 512 + 256, 1024))
+        self.assertEqual(list(np.nonzero(under)[0]), [4, 5, 6])
+        self.assertFalse(over.any())
+
+    def test_lone_opposite_bit_clears_the_frame(self):
+        print("one zero (or one) a frame, at phase 0 or 511, flags nothing")
+        for level in (0, 1):
+            for phase in (0, 511):
+                bits = np.full(6 * 512, level, dtype=np.int8)
+                bits[phase::512] = 1 - level
+                over, under = range_flags(bits)
+                self.assertFalse(over.any() or under.any())
+
+    def test_constant_streams_and_the_first_word(self):
+        print("all ones and all zeros flag every word; the first word sees its own two frames alone")
+        over, under = range_flags(np.ones(4 * 512, dtype=np.int8))
+        self.assertEqual((list(over), list(under)), ([True] * 3, [False] * 3))
+        over, under = range_flags(np.zeros(4 * 512, dtype=np.int8))
+        self.assertEqual((list(over), list(under)), ([False] * 3, [True] * 3))
+        bits = self.excursion(1, 0, 512, frames=5)
+        self.assertEqual(list(range_flags(bits)[0]), [True, True, False, False])
+
+    def test_garbled_bits_fail(self):
+        for bits in ([], np.ones(1023), np.full(2048, 2), np.ones((2, 2048))):
+            with self.assertRaises(ReadingError):
+                range_flags(bits)
 
 
 class AllanDeviation(unittest.TestCase):
