@@ -97,6 +97,17 @@ Ports
      - output
      - vdd_logic
      - one clk_logic cycle high when a settled word is in word
+   * - over_range
+     - output
+     - vdd_logic
+     - set with word and held with it: one of the word's two frames or the frame before them held
+       no zero, so the input lay beyond full scale and the electrode was not held; see Inputs
+       outside 0 to Q fs
+   * - under_range
+     - output
+     - vdd_logic
+     - set with word and held with it: one of those frames held no one, so the input lay below
+       zero
 
 Operating conditions
 --------------------
@@ -159,7 +170,9 @@ differentiates twice at every 512th sample, so a constant density d gives a sett
 d times 262,144. Its rst_n is reset_n shifted down by the down-shifter, so both domains leave
 reset in the same clock cycle. The first word after the release covers only 512 samples of the
 loop and is not flagged. valid is first high after 1024 samples and then every 512 samples, for
-one clk_logic cycle each time.
+one clk_logic cycle each time. over_range and under_range change at the same clk_logic edge as
+word, and hold with it until the next word; they stay low from reset until the first valid word.
+Take all three on the cycle in which valid is high, or at any time before the next word.
 
 Vref from 0.7 V to 1.0 V
 ------------------------
@@ -421,6 +434,76 @@ vdd/2 the core reads PTAT mode at every corner (-57.4, -52.1 and -65.7 mV, 1.925
    doc/plots.py gain_drift``, which ``make plots`` also runs, 2026-12-25). The legend on the right
    gives the pulse current's slope from 0 to 70 C; the rows hold the box TC of the pulse charge.
 
+Inputs outside 0 to Q fs
+------------------------
+
+The loop holds the electrode at Vref only while 0 < Iin < Q fs. Beyond full scale every bit is
+one: the DAC delivers Q fs, the rest of Iin discharges Cdl, and the electrode leaves Vref towards
+-(Iin - Q fs) Rct with the cell's tau, 0.16 s in the reference sensor. Below zero every bit is
+zero and the electrode rises towards -Iin Rct. While the input stays out of range, the cell's
+potential is not held, and the word pins at full scale (or zero) like a valid reading. On the
+extracted blocks at tt, 1.2 uA (1.25 of full scale) took the electrode 29 mV below Vref in the
+40 cycles from lock, falling at 0.64 V/s over the last 32 of them, and -0.2 uA took it 24 mV
+above, rising at 0.52 V/s (``make out-of-range``, doc/out_of_range.rst, 2026-12-25). Both rates
+are about 0.85 of the leak-free ones, (Iin - Q fs) / Cdl and -Iin / Cdl, as the leak through Rct
+predicts, and the electrode's charge balance holds within 0.03%.
+
+The decimator flags such words. over_range is set with a word when one of the two frames that the
+word spans, or the frame before them, held no zero; under_range when one of them held no one. The
+frame before counts because after an excursion the loop repays the electrode's lost charge with
+extra ones (or zeros), which biases the next word. Five or six words of an excursion of four frames
+carry a flag, and the first unflagged word after it lies within 0.020% of full scale of the settled
+words before it at every corner, about two words' noise (row ``model_excursion_word_error``, the
+worst of excursions to 1.25 and -0.2 of full scale leaving at phases 0, 256 and 511, in the model
+with each corner's pulse, offset and noise, CI run of 2026-12-25 that took 1773 s). Judged on the
+word's two frames alone, the first word passed after an excursion leaving at phase 256 read 12% of
+full scale high (design review, R28). The word that closes just before the first saturated frame
+holds part of the excursion and is not flagged: it reads between the earlier input and full scale
+(or zero). An excursion whose run of equal bits, with the repayment after it, covers no whole frame
+is not flagged at all, as for 440 cycles at 1.25 of full scale entering at phase 0, 256 or 511 in
+the model (tests/test_out_of_range.py); its words hold its charge less what leaked through Rct, as
+for any input. A run of 1023 equal bits always covers a frame, and 1100 cycles at 1.25 of full scale
+were flagged at all three phases.
+
+Each flag rises where a frame first holds no opposite bit, which depends on the comparator's
+offset, since the leak through Rct at the offset moves the loop's real ends by offset / Rct
+(2 nA per mV), and on its noise. The model finds these thresholds, with each corner's offset and
+one seed of its noise, each distance positive beyond the end:
+
+.. list-table:: Where each flag first rises, model, one noise seed (CI run of 2026-12-25, 1773 s)
+   :header-rows: 1
+
+   * - Corner
+     - Full scale
+     - over_range rises above Q fs by
+     - under_range rises below zero by
+     - First unflagged word after an excursion
+   * - tt
+     - 0.958 uA
+     - 1.80 nA
+     - 1.28 nA
+     - 0.017% of full scale
+   * - slow_cold
+     - 0.794 uA
+     - 1.55 nA
+     - 1.34 nA
+     - 0.017% of full scale
+   * - fast_hot
+     - 1.209 uA
+     - 2.31 nA
+     - 1.28 nA
+     - 0.020% of full scale
+
+Between full scale and the over-range threshold the loop still holds the electrode, and the word
+reads at or near full scale unflagged; the same holds below zero down to the under-range
+threshold.
+
+To recover, bring the input back into range. No reset is needed: the loop repays the lost charge
+and locks again. The repayment takes about tau times the excess current over the margin that the
+new input leaves, which by hand is about 60 cycles after a long stretch at 1.2 uA and 110 cycles
+after one at -0.2 uA, back at 0.3 uA at tt. The flags clear by the third word after the last
+saturated frame.
+
 Performance
 -----------
 
@@ -628,7 +711,8 @@ The loop on transistors through the down-shifter and the decimator's RTL, over 2
 at tt with 0.3 uA, gave three settled words (82302, 82301, 82301, a density of 0.3140) equal to
 the reference sinc2 of the retimer's bits, no capture error and no failure (``make long_run``,
 2026-12-23, extracted DAC core, other blocks from their schematics; see doc/long_run.rst). It has
-not been run again with every block drawn.
+not been run again with every block drawn, nor since the decimator gained its range flags, which
+left the word's logic as it was.
 
 Limitations
 -----------

@@ -915,3 +915,52 @@ The gain drift plot stopped at signoff's verdict
    flat = 1, and signoff sim exits with 1 when a row misses, which the flat-mode rows do at flat =
    0 by design. The plot's runs now accept exit 1 and nothing else, and every figure that it draws
    is read from the runs' logs, which fails on a missing or garbled log.
+
+Out-of-range flags
+------------------
+
+Fixed excursion currents missed full scale at fast_hot
+   The model's excursions first stepped to 1.2 uA and -0.2 uA at every corner. At fast_hot the
+   full scale is 1.21 uA, so 1.2 uA stayed in range, no word was flagged and the model bench
+   stopped with 'no word of the excursion to 1.2 uA is flagged' (a run on the CI records of
+   2026-12-25). The excursions are now 1.25 and -0.2 of each corner's own full scale, 1.2 uA and
+   -0.19 uA at tt; the transistor run keeps 1.2 uA and -0.2 uA, at tt.
+
+The flags rise beyond the ends, not inside them
+   The plan expected each flag to rise about 0.3 nA inside its end. Without noise or offset the
+   model's over-range flag first rises 1.21 nA above Q fs and the under-range flag 0.26 nA above
+   zero, inside it. The comparator's offset moves both by offset / Rct, 2 nA per mV down in
+   current (tests/test_out_of_range.py), and the noise moves them further apart, since a random
+   early decision breaks a run of ones: with each corner's offset and one seed of its noise both
+   flags rise beyond their ends: over_range 1.80, 1.55 and 2.31 nA above Q fs and under_range
+   1.28, 1.34 and 1.28 nA below zero at tt, slow_cold and fast_hot (the model bench in the CI run
+   of 2026-12-25 that took 1773 s).
+   The datasheet states these thresholds; no design change follows, since inputs between Q fs and
+   the threshold still hold the electrode.
+
+A stray character read as a zero bit
+   The stream bench that feeds the model's bitstream to the RTL read each line with ``$fscanf``
+   into an int, and a line holding ``x`` came in as 0, so a garbled file would have run as a
+   valid stream. It reads into a four-state integer now and stops on an unknown value or one
+   other than 0 or 1, and on any line that is not a number.
+
+Charge balance from the run's own currents
+   The out-of-range bench takes Q as the charge that the IP delivered into the electrode over
+   the window, read as the current into the solution's source, divided by the ones. With Q from
+   the same run, the two sides of the balance differ only by what the IP's wire capacitance to
+   ground takes and by the integration, and they agree within 0.03% (``make out-of-range``,
+   2026-12-25). The run's content is the densities of 1 and 0 and the electrode's rates,
+   -0.641 V/s at 1.2 uA and +0.524 V/s at -0.2 uA, 0.85 and 0.84 of the leak-free rates
+   (Iin - Q fs) / Cdl and -Iin / Cdl, as the plan's review found for the leak through Rct.
+
+CI time with the flags
+   The clean-clone run with the flags took 1773 s and 196.3 core-minutes (2026-12-25), every
+   configuration signed off and pending empty: 27 s under the 30-minute target and 3.7
+   core-minutes under the 200 core-minute budget. The flags' own work is well under a
+   core-minute (the new decimator cases, about 1 s of model a corner, some 6 s of unit tests);
+   the run before them on the same benches took 1590 s and 186.5 core-minutes, and the planted
+   faults took 162 s against 85 s for the four of the run before, although the new fault is one
+   Icarus run of about a second. The margin under
+   both targets is thinner than the machine's spread from run to run, and the levers that the
+   plan names for the macro (the hold bench's length and tolerance, the loop decks' tolerance,
+   the offset search's trials) are where it must be won back.

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again after the first blocks met their
 rows on the schematic (R10 to R14), once more before the comparator, retimer and down-shifter
-were drawn (R15 to R19), and before the temperature-flat gain mode was built (R20 to R24). Each
+were drawn (R15 to R19), before the temperature-flat gain mode was built (R20 to R24), and before
+the out-of-range flags and the IP as one macro (R25 to R33; the rows on the flags are below, and
+R26, R27 and R29 to R32, on the macro, are not built yet). Each
 finding below was worked out by hand arithmetic or a behavioural model, and the plan was changed
 before the work it concerns. No limit of the
 specification was eased. The last column names the bench or row that now covers the case.
@@ -281,6 +283,47 @@ specification was eased. The last column names the bench or row that now covers 
        pulse).
      - Rows ``mode_change_rise_position``, ``mode_change_fall_position`` (between 0 and 1) and
        ``mode_change_ratio`` (under 1.1) at fast_hot.
+   * - R25
+     - The out-of-range bench's check used (Iin - Q fs) / Cdl as the electrode's rate. At -0.2 uA
+       no pulse fires and the rate is -Iin / Cdl, 0.625 V/s, not -3.76 V/s; at 1.2 uA the leak
+       through Rct makes the rate over cycles 9 to 40 about 0.87 of the formula. A healthy loop
+       fails the 10% test.
+     - high
+     - The bench judges the charge balance over the window, Cdl dv/dt + v/Rct against
+       d Q fs - Iin, with v against the solution node and Q the charge that the IP delivered in
+       the same run over its pulses. The run measured rates of -0.641 V/s at 1.2 uA (0.85 of
+       (Iin - Q fs) / Cdl) and +0.524 V/s at -0.2 uA (0.84 of -Iin / Cdl).
+     - ``make out-of-range`` at tt on the extracted blocks (rows ``out_of_range_over_density``,
+       ``out_of_range_under_density``, ``out_of_range_charge_balance``), recorded in
+       doc/out_of_range.rst on 2026-12-25.
+   * - R28
+     - A flag judged on the word's two frames misses an excursion's edges. Leaving range
+       mid-frame, the loop repays the lost charge with extra ones, so the next unflagged word
+       reads 0.758 of full scale against 0.791; leaving at sample 0, the first unflagged word is
+       0.44% of full scale high, about 20 times the noise that 58 dB allows.
+     - high
+     - A word is flagged when any of its two frames and the one before held no zero (or no one).
+       In the model with a 1.93 uA pulse and no noise (tests/test_out_of_range.py), four frames
+       at 1.25 of full scale leaving at phase 256 leave the first word that a two-frame flag
+       passes 12.4% of full scale high; with the three-frame flag the first unflagged word lies
+       within 0.001% of full scale at phases 0, 256 and 511, for both excursions. The word that
+       closes just before the first saturated frame can read low, and the datasheet says so.
+     - Decimator bench cases stepping in and out at phases 0, 256 and 511, the lone zero or one
+       at phases 0 and 511, and a reset inside an out-of-range stretch, each with its count of
+       flagged words (row ``decimator_flag_failures``); the planted fault ``flag_frame_before``;
+       the RTL against the model on one bitstream (tests/test_decimator_model.py); row
+       ``model_excursion_word_error`` at every corner.
+   * - R33
+     - The leaky loop makes a frame with no zero once the input is within about 0.3 nA of full
+       scale (17 of 35 words flagged at Q fs - 0.1 nA in the model), so "the flag marks only
+       inputs beyond full scale" is untrue.
+     - low
+     - The datasheet states each flag's threshold as the model finds it at each corner. The
+       threshold moves with the comparator's offset by offset / Rct, 2 nA per mV, and the noise
+       moves it further; with the corners' offsets and noise both flags rise beyond their ends
+       (datasheet, Inputs outside 0 to Q fs).
+     - The model bench's figures ``model.over_flag_beyond_na`` and ``model.under_flag_beyond_na``
+       at every corner; tests/test_out_of_range.py checks the 2 nA per mV shift.
    * - D1
      - After reset the decimator's combs hold zero, so the first word of a constant density
        of 0.5 reads 65,536 where the settled word is 131,072. If valid pulses for that word, a

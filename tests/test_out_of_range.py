@@ -59,6 +59,8 @@ class Excursions(unittest.TestCase):
         for fraction in (1.25, -0.2):
             for phase in out_of_range.LEAVE_PHASES:
                 error, flagged = excursion_error(loop(), fraction * loop().full_scale, phase)
+                print(f"  {fraction:g} of full scale, leaving at phase {phase}: {100 * error:.4f}%, "
+                      f"{flagged} words flagged")
                 self.assertLess(abs(error), 5e-4, (fraction, phase))
                 self.assertGreaterEqual(flagged, 4)
 
@@ -66,7 +68,22 @@ class Excursions(unittest.TestCase):
         print("judged on two frames, the word after an excursion leaving at phase 256 reads over 5% high")
         with mock.patch.object(out_of_range, "range_flags", two_frame_flags):
             error, _ = excursion_error(loop(), 1.25 * loop().full_scale, 256)
+        print(f"  {100 * error:.2f}% of full scale")
         self.assertGreater(error, 0.05)
+
+    def test_short_excursion_goes_unflagged(self):
+        print("440 cycles at 1.25 of full scale cover no whole frame and flag nothing; 1100 always flag")
+        model = loop()
+        skip = model.settle_cycles()
+        for length, flagged in ((440, False), (1100, True)):
+            for phase in (0, 256, 511):
+                inputs = np.full(skip + 16 * DECIMATION, 0.3 * model.full_scale)
+                start = skip + 6 * DECIMATION + phase
+                inputs[start : start + length] = 1.25 * model.full_scale
+                _, bits = model.run_series(model.constant_drive(inputs), keep_bits=True)
+                over, under = out_of_range.range_flags(bits[skip:])
+                self.assertEqual(bool(over.any()), flagged, (length, phase))
+                self.assertFalse(under.any())
 
     def test_in_range_step_fails(self):
         print("a step that stays in range flags nothing, which is an error")

@@ -74,6 +74,8 @@ with every figure is doc/datasheet.rst.
 | reset_logic_n | output | vdd_logic | reset_n shifted down, drives the decimator's rst_n so both domains leave reset together |
 | word[18:0] | output | vdd_logic | decimator word, a constant density d reads d times 262,144 |
 | valid | output | vdd_logic | one clk_logic cycle high for each settled word, low for the first frame after reset |
+| over_range | output | vdd_logic | set with word: one of the word's two frames or the frame before them held no zero, so the input was beyond full scale and the electrode was not held; low until the first valid word after reset |
+| under_range | output | vdd_logic | set with word: one of those frames held no one, so the input was below zero |
 
 ## Blocks
 
@@ -83,7 +85,7 @@ with every figure is doc/datasheet.rst.
 | comparator | circuits/comparator.spice, layout/comparator.py | PMOS-input StrongARM that resets while clk is high and decides at the falling edge, NOR SR latch that holds through the reset |
 | retimer | circuits/retimer.spice, layout/retimer.py | static master-slave flip-flop on the rising edge with asynchronous clear, delayed clock, RTZ gate en = q AND delayed clk |
 | level_down | circuits/level_down.spice, layout/level_down.py | hv inverters on vdd_logic for the bit, the inverted clock and the reset |
-| decimator | rtl/decimator.sv, flow/ | sinc2 by 512 on clk_logic: two 19-bit integrators, a 9-bit phase counter, two combs at 2 Hz; stock OpenROAD flow on sg13g2_stdcell |
+| decimator | rtl/decimator.sv, flow/ | sinc2 by 512 on clk_logic: two 19-bit integrators, a 9-bit phase counter, two combs at 2 Hz, out-of-range flags from the last three frames; stock OpenROAD flow on sg13g2_stdcell |
 | top level | circuits/feedback_dac.spice | connects the four analog blocks, included by the whole-loop benches |
 | model | model/ | Python model of the loop: the cell integrated exactly between decisions, the simulated pulse, DAC noise from .noise, the comparator's offset and .noise as threshold |
 
@@ -212,14 +214,20 @@ buffer in the loop benches are the kit's standard cells from their SPICE netlist
 | Decimator unknown outputs after reset (decimator_bench.reset_unknowns), logic | 0 | 0 | | |
 | Decimator route violations (decimator_flow.violations), logic | 0 | 0 | | |
 | Decimator DRC errors other than density and fill (decimator_flow.drc_errors), logic | 0 | 0 | | |
-| Decimator setup / hold slack, worst of all path groups, slow Liberty corner, 5% derate, logic | >= 0 ns | 8.28 / 0.401 | | |
-| Decimator setup / hold slack, worst of all path groups, fast Liberty corner, 5% derate, logic | >= 0 ns | 9.28 / 0.167 | | |
-| Decimator clk_logic group setup / hold slack, slow / fast, logic | >= 0 ns | 488,277 / 0.401, 488,279 / 0.167 | | |
-| Decimator reset release group slack (10 ns bound), slow / fast, logic | >= 0 ns | 8.28 / 9.28 | | |
+| Decimator setup / hold slack, worst of all path groups, slow Liberty corner, 5% derate, logic | >= 0 ns | 8.01 / 0.395 | | |
+| Decimator setup / hold slack, worst of all path groups, fast Liberty corner, 5% derate, logic | >= 0 ns | 9.16 / 0.165 | | |
+| Decimator clk_logic group setup / hold slack, slow / fast, logic | >= 0 ns | 488,277 / 0.395, 488,279 / 0.165 | | |
+| Decimator reset release group slack (10 ns bound), slow / fast, logic | >= 0 ns | 8.01 / 9.16 | | |
+| Decimator range-flag mismatches against the bench's reference and its known counts (decimator_flag_failures), logic | 0 | 0 | | |
+| First unflagged word after an excursion beyond either end, against the settled words (model_excursion_word_error), model | <= 0.1% of full scale | 0.017 | 0.017 | 0.020 |
+| Input beyond Q fs / below zero at which over_range / under_range first rises (model.over_flag_beyond_na, model.under_flag_beyond_na), model | printed | 1.80 / 1.28 nA | 1.55 / 1.34 nA | 2.31 / 1.28 nA |
+| Density at 1.2 uA / -0.2 uA, 32 cycles from lock (out_of_range_over_density, out_of_range_under_density), extracted | 1 / 0 | 1 / 0 * | | |
+| Electrode charge balance beyond the range, 1.2 uA / -0.2 uA (out_of_range_charge_balance), extracted | <= 10% | 0.032 / 0.002 * | | |
 
 Figures marked * come from `make vref-low` (doc/vref_low.rst), `make flat-loop`
-(doc/flat_loop.rst) and `make flat-open` (doc/flat_open.rst), because CI runs the loop and model
-rows at Vref 0.7 V and in flat mode at tt alone, and the open pin's supply current not at all.
+(doc/flat_loop.rst), `make flat-open` (doc/flat_open.rst) and `make out-of-range`
+(doc/out_of_range.rst), because CI runs the loop and model rows at Vref 0.7 V and in flat mode at
+tt alone, and the open pin's supply current and the loop beyond its range not at all.
 In `make flat-loop` the loop at slow_cold stopped at 8.91 ms with ngspice's 'timestep too small'
 at a rising clk edge, the numerical stall that the design notes follow through the loop benches,
 and gave no figure ("stalled"). The density row is held at tt only. At the other corners the density follows the corner's own
@@ -246,15 +254,16 @@ the model and the datasheet tools in build/venv, every block's GDS and merged ne
 
     make test
 
-On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1740 s on 2026-12-25 (`signoff
-run` of feedback_dac 1672 s: 1584 s for its 81 rows, 85 s for its planted faults, with the other
-configurations beside it), under the 30-minute target. Its child processes took 183.4
-core-minutes of CPU time, which `.ci/run` prints at the end of its log. A machine with 2 cores
-must finish CI within 120 minutes, so that sum must stay under 200 core-minutes. The next run, on
-the same sources apart from documents, took 1590 s and 186.5 core-minutes with the same figures in
-every row. The run before
-it, with the offset search bracketing to 0.25 mV, took 1832 s and 221.8 core-minutes, over both
-targets. The whole-loop benches are most of the work, and with the flat mode nine loop runs of
+On a clean clone with an empty HOME, `.ci/run` on 8 cores took 1773 s on 2026-12-25 (`signoff
+run` of feedback_dac 1668 s: 1505 s for its 83 rows, 162 s for its five planted faults, with the
+other configurations beside it), under the 30-minute target by 27 s. Its child processes took
+196.3 core-minutes of CPU time, which `.ci/run` prints at the end of its log. A machine with 2
+cores must finish CI within 120 minutes, so that sum must stay under 200 core-minutes. The range
+flags add well under a core-minute by their own run times (the decimator bench's new cases, about
+1 s of model a corner and some 6 s of unit tests). The runs before them, on the same benches
+otherwise, took 1740 s and 183.4 core-minutes and 1590 s and 186.5, and one earlier run took
+1832 s and 221.8 for nearly the same work, over both targets, so the time moves by more than the
+work does and neither margin is safe. The whole-loop benches are most of the work, and with the flat mode nine loop runs of
 about 16 minutes share eight cores; see the design notes, CI run time, CI within 200
 core-minutes and CI over 30 minutes with the flat mode.
 
@@ -267,6 +276,7 @@ CI and are make targets whose results are recorded in doc/:
 | `make vref-low` | the loop and model rows at Vref 0.7 V at slow_cold and fast_hot, which CI leaves out | doc/vref_low.rst |
 | `make flat-loop` | the loop and model rows in flat mode at slow_cold and fast_hot, which CI leaves out | doc/flat_loop.rst |
 | `make flat-open` | the whole loop's supply current with the flat pin on 100 MOhm from vdd/2, at tt | doc/flat_open.rst |
+| `make out-of-range` | the whole loop at 1.2 uA and -0.2 uA, beyond its range, 32 cycles from lock at tt, with the electrode's charge balance | doc/out_of_range.rst |
 | `make long_run` | the loop on transistors through the down-shifter and the decimator in d_cosim, 2080 cycles at tt | doc/long_run.rst |
 | `make plots` | the datasheet's curves, from fresh bench runs and the model | doc/*.png |
 | `make rows RUN="..."` | the datasheet's table of rows from the last `signoff run` of each configuration | doc/rows.rst |
