@@ -249,6 +249,25 @@ module decimator_tb;
         end
     endtask
 
+    // A case of six frames with one lone bit a frame: five words, none flagged
+    task automatic lone_case(string name, bit lone, int phase);
+        begin_case(name);
+        run_lone(lone, phase, 6);
+        expect_strobes(2 * FRAME, 5);
+        expect_flags(0, 0);
+        end_case();
+    endtask
+
+    // A case of one excursion to level from phase: nine words, flagged of them with level's flag
+    task automatic excursion_case(string name, bit level, int phase, int flagged);
+        begin_case(name);
+        run_excursion(level, phase);
+        expect_strobes(2 * FRAME, 9);
+        if (level) expect_flags(flagged, 0);
+        else expect_flags(0, flagged);
+        end_case();
+    endtask
+
     int seed;
 
     function automatic bit random_bit();
@@ -289,67 +308,19 @@ module decimator_tb;
         end_case();
 
         // one zero (or one) a frame, at the first and at the last phase: never flagged
-        begin_case("lone_zero_phase_0");
-        run_lone(1'b0, 0, 6);
-        expect_strobes(2 * FRAME, 5);
-        expect_flags(0, 0);
-        end_case();
-
-        begin_case("lone_zero_phase_511");
-        run_lone(1'b0, FRAME - 1, 6);
-        expect_strobes(2 * FRAME, 5);
-        expect_flags(0, 0);
-        end_case();
-
-        begin_case("lone_one_phase_0");
-        run_lone(1'b1, 0, 6);
-        expect_strobes(2 * FRAME, 5);
-        expect_flags(0, 0);
-        end_case();
-
-        begin_case("lone_one_phase_511");
-        run_lone(1'b1, FRAME - 1, 6);
-        expect_strobes(2 * FRAME, 5);
-        expect_flags(0, 0);
-        end_case();
+        lone_case("lone_zero_phase_0", 1'b0, 0);
+        lone_case("lone_zero_phase_511", 1'b0, FRAME - 1);
+        lone_case("lone_one_phase_0", 1'b1, 0);
+        lone_case("lone_one_phase_511", 1'b1, FRAME - 1);
 
         // steps into and out of range at phases 0, 256 and 511 of a frame: from phase 0 frames 4
         // and 5 are saturated and words 4 to 7 flagged; from 256 or 511 frame 5 alone and words 5 to 7
-        begin_case("over_from_phase_0");
-        run_excursion(1'b1, 0);
-        expect_strobes(2 * FRAME, 9);
-        expect_flags(4, 0);
-        end_case();
-
-        begin_case("over_from_phase_256");
-        run_excursion(1'b1, FRAME / 2);
-        expect_strobes(2 * FRAME, 9);
-        expect_flags(3, 0);
-        end_case();
-
-        begin_case("over_from_phase_511");
-        run_excursion(1'b1, FRAME - 1);
-        expect_strobes(2 * FRAME, 9);
-        expect_flags(3, 0);
-        end_case();
-
-        begin_case("under_from_phase_0");
-        run_excursion(1'b0, 0);
-        expect_strobes(2 * FRAME, 9);
-        expect_flags(0, 4);
-        end_case();
-
-        begin_case("under_from_phase_256");
-        run_excursion(1'b0, FRAME / 2);
-        expect_strobes(2 * FRAME, 9);
-        expect_flags(0, 3);
-        end_case();
-
-        begin_case("under_from_phase_511");
-        run_excursion(1'b0, FRAME - 1);
-        expect_strobes(2 * FRAME, 9);
-        expect_flags(0, 3);
-        end_case();
+        excursion_case("over_from_phase_0", 1'b1, 0, 4);
+        excursion_case("over_from_phase_256", 1'b1, FRAME / 2, 3);
+        excursion_case("over_from_phase_511", 1'b1, FRAME - 1, 3);
+        excursion_case("under_from_phase_0", 1'b0, 0, 4);
+        excursion_case("under_from_phase_256", 1'b0, FRAME / 2, 3);
+        excursion_case("under_from_phase_511", 1'b0, FRAME - 1, 3);
 
         // reset inside an out-of-range stretch: the one word ahead of it is flagged; after it no
         // flag until the first word, then frames 0 to 2 saturated flag words 1 to 4, and words 5
