@@ -1,7 +1,7 @@
 // Sinc2 decimator by 512, with out-of-range flags
 //
-// A word is flagged over range when the two frames that it spans or the frame before them held no
-// zero, and under range when one of them held no one. The frame before counts because the loop
+// A word is flagged over range when one of the two frames that it spans, or the frame before them,
+// held no zero, and under range when one of them held no one. The frame before counts because the loop
 // repays an excursion's lost charge with extra ones (or zeros) after it, which biases the next
 // word. Frames before reset count as neither.
 
@@ -69,7 +69,7 @@ module decimator (
                 comb1_delay    <= comb1;
                 word           <= comb1 - comb1_delay;
 
-                // The first frame after reset sees zeros ahead of the release, so its word is not flagged.
+                // The first frame after reset sees zeros ahead of the release, so its word is not marked valid.
                 primed <= 1'b1;
                 valid  <= primed;
 
