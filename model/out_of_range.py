@@ -58,8 +58,8 @@ def flag_thresholds(loop, errors=None, thresholds=None, span=SCAN_SPAN_A, step=S
     over-range threshold is the lowest input of the scan whose words carry an over-range flag,
     given as its distance above Q fs; the under-range one the highest input with an under-range
     flag, given as its distance below zero. Both are in amperes, positive beyond the end and
-    negative inside the range. A flag that never rises within the scan,
-    or one that stands at the scan's inner end already, is an error.
+    negative inside the range. A flag that never rises within the scan, or one that stands at the
+    scan's inner end already, is an error.
     """
     skip = loop.settle_cycles()
     cycles = skip + (words + 1) * DECIMATION
@@ -82,9 +82,9 @@ def excursion_error(loop, current, phase, errors=None, thresholds=None):
 
     The loop settles at IN_RANGE_FS of full scale, runs BEFORE_FRAMES frames there from the
     decimator's reset, steps to current at the given phase of the next frame for EXCURSION_FRAMES
-    frames, and comes back at the same phase for AFTER_FRAMES frames. The reference is the mean of the
-    settled words before the excursion, and the word judged is the first unflagged one after the
-    first flagged one. Returns the error and the count of flagged words.
+    frames, and comes back at the same phase for AFTER_FRAMES frames. The reference is the mean of
+    the settled words before the excursion, and the word judged is the first unflagged one after
+    the first flagged one. Returns the error and the count of flagged words.
     """
     skip = loop.settle_cycles()
     start = skip + BEFORE_FRAMES * DECIMATION + phase
