@@ -963,4 +963,6 @@ CI time with the flags
    Icarus run of about a second. The margin under
    both targets is thinner than the machine's spread from run to run, and the levers that the
    plan names for the macro (the hold bench's length and tolerance, the loop decks' tolerance,
-   the offset search's trials) are where it must be won back.
+   the offset search's trials) are where it must be won back. The next clean-clone run, on the
+   final sources (the decimator bench's cases regrouped into two tasks, comments and documents),
+   took 1591 s and 189.5 core-minutes with every row's value the same.
