@@ -9,6 +9,8 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = "rtl/decimator.sv"
+# where the testbenches' shared instance of the decimator, tb/decimator_dut.svh, is found
+TESTBENCH_DIR = "tb"
 # each testbench with the counts that it prints
 TESTBENCHES = (
     ("decimator_tb", "tb/decimator_tb.sv", ("failures", "flag_failures")),
@@ -60,7 +62,8 @@ def run_tool(command, what):
 def simulate(top, source, folder):
     """Compile one testbench with the design and return what the simulation printed."""
     program = os.path.join(folder, f"{top}.vvp")
-    run_tool(["iverilog", "-g2012", "-s", top, "-o", program, DESIGN, source], f"iverilog on {source}")
+    run_tool(["iverilog", "-g2012", "-I", TESTBENCH_DIR, "-s", top, "-o", program, DESIGN, source],
+             f"iverilog on {source}")
     return run_tool(["vvp", "-n", program], f"vvp on {top}")
 
 

@@ -115,6 +115,19 @@ def loop_figures(columns, supply, logic_supply, start, cycles, guard=1e-6):
     return {"density": ones / cycles, "shifter_errors": errors, "electrode_error_mv": 1e3 * error}
 
 
+def cell_window(columns, supply, start, cycles):
+    """The window of cycles whole clk cycles from the first rising edge after start: its two
+    edges, the electrode against the solution at each, and that voltage's integral between them."""
+    require(columns, ("time", "clk", "electrode", "solution"))
+    time = columns["time"]
+    rising = [edge for edge in crossings(time, columns["clk"], supply / 2, True) if edge >= start]
+    if len(rising) < cycles + 1:
+        raise WaveformError(f"{len(rising)} rising clk edges after {start}, need {cycles + 1}")
+    first, last = rising[0], rising[cycles]
+    voltage = [electrode - solution for electrode, solution in zip(columns["electrode"], columns["solution"])]
+    return first, last, sample(time, voltage, first), sample(time, voltage, last), integral(time, voltage, first, last)
+
+
 def charge_balance(columns, supply, start, cycles, current, rct, cdl):
     """Charge of one DAC pulse from the cell's charge balance over the cycles of loop_figures.
 
@@ -141,11 +154,8 @@ def charge_balance(columns, supply, start, cycles, current, rct, cdl):
     if ones == 0:
         raise WaveformError("no pulse in the window")
 
-    first, last = rising[0], rising[cycles]
-    voltage = [electrode - solution for electrode, solution in zip(columns["electrode"], columns["solution"])]
-    change = sample(time, voltage, last) - sample(time, voltage, first)
-    leak = integral(time, voltage, first, last) / rct
-    return {"pulse_charge": (current * (last - first) + cdl * change + leak) / ones, "pulses": ones}
+    first, last, before, after, area = cell_window(columns, supply, start, cycles)
+    return {"pulse_charge": (current * (last - first) + cdl * (after - before) + area / rct) / ones, "pulses": ones}
 
 
 def out_of_range_figures(columns, supply, logic_supply, start, cycles):
@@ -172,17 +182,15 @@ def out_of_range_figures(columns, supply, logic_supply, start, cycles):
     if not rct > 0 or not cdl > 0:
         raise WaveformError(f"cell needs positive Rct and Cdl, got {rct} and {cdl}")
 
-    rising = [edge for edge in crossings(time, columns["clk"], supply / 2, True) if edge >= start]
-    first, last = rising[0], rising[cycles]
+    first, last, before, after, area = cell_window(columns, supply, start, cycles)
     window = last - first
-    voltage = [electrode - solution for electrode, solution in zip(columns["electrode"], columns["solution"])]
-    change = sample(time, voltage, last) - sample(time, voltage, first)
-    cell = cdl * change / window + average(time, voltage, first, last) / rct
+    cell = (cdl * (after - before) + area / rct) / window
 
+    # d Q fs is the delivered charge over the window where a bit is one, and zero where none is
     ones = round(figures["density"] * cycles)
-    delivered = integral(time, columns["delivered"], first, last)
+    delivered = integral(time, columns["delivered"], first, last) if ones else 0.0
     pulse = delivered / ones if ones else 0.0
-    drive = ones * pulse / window - current
+    drive = delivered / window - current
     if drive == 0:
         raise WaveformError("the drive's side of the balance is zero")
     figures.update({
@@ -190,8 +198,8 @@ def out_of_range_figures(columns, supply, logic_supply, start, cycles):
         "cell_side_na": 1e9 * cell,
         "drive_side_na": 1e9 * drive,
         "balance_error_pct": 100 * abs(cell - drive) / abs(drive),
-        "electrode_end_mv": 1e3 * sample(time, voltage, last),
-        "electrode_rate_v_s": change / window,
+        "electrode_end_mv": 1e3 * after,
+        "electrode_rate_v_s": (after - before) / window,
         "input_ua": 1e6 * current,
     })
     return figures

@@ -13,21 +13,9 @@ module decimator_reset_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        bit_in = 1'bx;
-    logic [18:0] word;
-    logic        valid;
-    logic        over_range;
-    logic        under_range;
     bit          running = 1'b0;
 
-    decimator dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .bit_in     (bit_in),
-        .word       (word),
-        .valid      (valid),
-        .over_range (over_range),
-        .under_range(under_range)
-    );
+    `include "decimator_dut.svh"
 
     always begin
         #HALF_PERIOD;

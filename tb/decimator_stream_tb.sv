@@ -12,20 +12,8 @@ module decimator_stream_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        bit_in = 1'b0;
-    logic [18:0] word;
-    logic        valid;
-    logic        over_range;
-    logic        under_range;
 
-    decimator dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .bit_in     (bit_in),
-        .word       (word),
-        .valid      (valid),
-        .over_range (over_range),
-        .under_range(under_range)
-    );
+    `include "decimator_dut.svh"
 
     always #HALF_PERIOD clk = ~clk;
 

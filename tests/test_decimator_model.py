@@ -57,7 +57,7 @@ def simulate(bits, folder):
     with open(path, "w") as handle:
         handle.writelines(f"{int(bit)}\n" for bit in bits)
     program = os.path.join(folder, "stream.vvp")
-    subprocess.run(["iverilog", "-g2012", "-s", "decimator_stream_tb", "-o", program, "rtl/decimator.sv",
+    subprocess.run(["iverilog", "-g2012", "-I", "tb", "-s", "decimator_stream_tb", "-o", program, "rtl/decimator.sv",
                     "tb/decimator_stream_tb.sv"], cwd=ROOT, check=True, capture_output=True, text=True, timeout=300)
     done = subprocess.run(["vvp", "-n", program, f"+bits={path}"], cwd=ROOT, capture_output=True, text=True,
                           timeout=300)
