@@ -965,4 +965,6 @@ CI time with the flags
    plan names for the macro (the hold bench's length and tolerance, the loop decks' tolerance,
    the offset search's trials) are where it must be won back. The next clean-clone run, on the
    final sources (the decimator bench's cases regrouped into two tasks, comments and documents),
-   took 1591 s and 189.5 core-minutes with every row's value the same.
+   took 1591 s and 189.5 core-minutes, and the last, with the testbenches sharing one instance of
+   the decimator and one helper reading the cell's window, 1690 s and 195.2 core-minutes, with
+   every row's value the same.

@@ -263,9 +263,10 @@ flags add well under a core-minute by their own run times (the decimator bench's
 1 s of model a corner and some 6 s of unit tests). The runs before them, on the same benches
 otherwise, took 1740 s and 183.4 core-minutes and 1590 s and 186.5, and one earlier run took
 1832 s and 221.8 for nearly the same work, over both targets, so the time moves by more than the
-work does and neither margin is safe. The last run, on the final sources (the bench's cases
-regrouped, comments and documents), took 1591 s and 189.5 core-minutes with the same value in
-every row. The whole-loop benches are most of the work, and with the flat mode nine loop runs of
+work does and neither margin is safe. The next run, with the bench's cases regrouped, took
+1591 s and 189.5 core-minutes, and the last, on the final sources (the testbenches sharing one
+instance of the decimator, one helper for the cell's window), 1690 s and 195.2 core-minutes, with
+the same value in every row. The whole-loop benches are most of the work, and with the flat mode nine loop runs of
 about 16 minutes share eight cores; see the design notes, CI run time, CI within 200
 core-minutes and CI over 30 minutes with the flat mode.
 
